@@ -1,0 +1,1 @@
+"""NITKA benches, measurements and loop model."""

@@ -1,0 +1,86 @@
+# Design failures
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix that was taken. They
+come from the block benches at the corners named (tt, slow, fast) on the schematic.
+
+## Oscillator and buffers
+
+| failure | cause | fix |
+|---|---|---|
+| Lowest band ran at 7.38 GHz | tank capacitance underestimated | tank sized from measured capacitance (pair 184 um, varactors, bank, 28 fF fixed) |
+| First BUFD reached only 1.04 V at 5.5 GHz at tt and stuck at slow | a fan-out-2 inverter takes 79 ps here, too slow at 5.7 GHz | input stage 4/10 um at fan-out 1, three stages |
+| No oscillation within 40 ns at slow after enable | the tail was turned off by pulling the mirror gate to vdd through 10 kohm and 0.6 pF, which recovered slowly | mirror gate stays biased, a series switch in the tail turns it off |
+| Tail fell to 2.8 mA at slow | the 100 um tail switch dropped 0.33 V with 0.8 V of gate drive | 400 um switch, mirror at L = 0.3 um |
+| 1.71 V across BUFO's input PMOS during start-up | the tank started before the buffers' self-bias settled, so the AC-coupled gates went 0.5 V below ground | the tail turns on about 10 ns after en and off at once |
+| 1.55 V across the pair at fast on turn-on | the tail device's charge kicked the mirror gate, 15% overshoot | 4 pF gate capacitor and a 100 fF charge-return capacitor |
+| Band steps of 47 MHz at the upper-bit transitions | the LSB was 19% weak | low bits trimmed up by 17%, 7% and 2% |
+| Kvi and Kvp read 20% low | the varactor gates re-settle for about 10 ns after a step | each level gets its own operating point, gate resistors cut to 10 kohm |
+| Fine span at 5.0 GHz was 65 MHz | vint varactor too small | 42 um vint varactor with 315 fF coupling |
+| Top band step at slow was 44 to 45 MHz | bank too large | bank reduced by 6% |
+| False 1.7 V peak in the start-up bench | an initial condition rang the tank before enable | 0.05 fC kick every nanosecond instead |
+| Oscillator moved 107 to 119 MHz from -40 to 125 C at fixed band and vint | the constant-gm ivco rises 1.9 times over temperature and the frequency follows the tank amplitude | 55 uA of ivco from a flat V/R loop and 45 uA from the core, vvar falling 0.64 mV/K from an rppd and rhigh divider |
+| Phase noise from vvar about -103 dBc/Hz at 1 MHz (estimate) | the divider's thermal noise reaches both varactor pairs with only 1 pF of decoupling | 4.1 pF on vvar, about -110 dBc/Hz |
+
+## Bias
+
+| failure | cause | fix |
+|---|---|---|
+| Ladder taps at 0 V | ladder switch driven by en instead of its inverse | gate moved to enb |
+| Core ran at 175 uA instead of 100 | core resistor too short for the moderate-inversion point | lengthened to 26 um with cascodes |
+| Pump reference 4% low | systematic offset of a one-stage op-amp with a mirror load | two-stage op-amp whose second stage copies the load |
+| ivco moved 0.83% per 1% of supply | channel-length modulation in the core and the sinks | cascodes biased from a stack that copies the core device |
+| First cascode halved the core current | diode connection above the cascode left 0.17 V on one core device | diode connection taken below the cascode |
+
+## Divider, PFD and pumps
+
+| failure | cause | fix |
+|---|---|---|
+| First divider counted 5.72 GHz only at fast, 4.5 GHz at tt and 3.2 GHz at slow | static cells 2 to 4 and a first cell with three stages in a half period, 383 MOSFETs | chain redrawn in TSPC, an E-TSPC first cell with two stages a half period, 163 MOSFETs |
+| Cell 1 counted 38 to 39 for N = 25 at tt | x sagged through the evaluate device as y fell | clock device moved to the top of the y stack |
+| w rose to 1.7 V | clock edge and swallow device coupled into it | clock device at the bottom of w's pull-down |
+| N = 25 counted 26 at tt | the modulus from B2 through a NAND3 arrived after x's low half began | modulus taken as a clocked stage in cell 2 |
+| N = 25 counted 21 and 25 alternately at fast | charge on the inner node of cell 3's ratioed stack was shared onto a floating x | program bit next to x, B at the source |
+| out stuck at mid-supply at slow | a 1 um pull-down left out floating | 1.6 um pull-down |
+| Cell 2 missed clock edges at slow above 4.8 GHz | A of cell 1 is high for about 130 ps there, and cell 1's y stack node was not precharged, so y drooped and A floated at 0.3 to 0.45 V | stack node precharged, cell 2's first clock inverter moved into cell 1 and skewed towards its rise |
+| At slow the chain counts only up to 5.6 GHz, 8 of 16 ratios wrong at 5.72 GHz | the modulus loop (input edge, A of cell 1, two inverters, cell 2's clock, yb, s1, x of cell 1) takes about 350 ps and must close within two input periods | not fixed; four designs reached 3.2, 4.4, 4.8 and 5.6 GHz at slow, and a shorter loop needs another topology |
+| PFD UP and DN widths differed by 23 ps at zero offset | RESET_B to Q of the kit flip-flop depends on its clock state, and fb's short pulse ended during reset | both inputs shaped into equal short clock pulses that end before reset |
+| PFD on-time 0.52 ns at tt | three delay inverters and a heavily loaded Q | one inverter, Q drives one inv_2, 0.42 ns |
+| -3.1 fC a cycle with the UP drivers fed from Q_N | Q_N and Q pulse widths differ inside the flop | every driver fed from Q |
+| CPP UP/DN mismatch of 1% | replica switch fingers differed from the main switches | 0.5 um fingers on every switch |
+| CPP replica loop oscillated at 90 to 125 MHz | two high-impedance nodes and the mirror poles | Miller compensation with a zero resistor |
+| CPP slow ring of about 80 ns with the loop filter | the replica amplifier followed every vprop step | 0.8 MHz RC filter on its input, taken from the dump node |
+| CPP +1.9 fC (18 ps) at zero offset | both switch pairs broke before making, at different thresholds | make-before-break local drivers |
+| Skewed PFD drivers gave CPI a 12 to 17 ps UP/DN skew | CPI times its pulses from falling edges | identical PFD drivers, skew moved into CPP's own drivers |
+| CPP current overshoot | 102 um2 of leg drains on the source node | shared-drain multi-finger legs |
+| CPI N dump switch never turned on | its gate net was named gnd, which ngspice treats as global ground | net renamed |
+| Disabled CPI preset driver leaked about 1 uA into vint | reverse conduction through its cascode and input pair | driver output on its own node behind a switch, parked at the dump node when idle |
+| CPI dump buffer stuck with a collapsed fold node | top current equal to the tail current | top currents 1.3 times the tail |
+| CPI -10 fC (23 ps) a cycle at zero offset | each switch followed a different PFD edge | identical paths for each switch pair |
+| CPI random buffer offset became switch-node charge four times the current mismatch | single-stage dump buffer | two-stage Miller dump buffer |
+| CPI hold leakage 74 pA | too little buffer gm, and the out-side PMOS junction conducts near zero bias | 20 uA buffer with an 80 um2 input pair, narrower out-side NMOS |
+| CPI preset took 233 ns | large gates charged from a 25 uA branch at enable | always-on bias, series current switches, 47 uA bias diodes |
+| Wide single-finger mirrors copied up to 2.6 times their ratio | kit current per um depends on finger width | every mirror uses one finger width of at most 15 um |
+| The first compared ref edge found the PFD already running, about 5 ns before the first fb edge | en was retimed on one falling edge of ref, the same edge on which the divider arms | en retimed on the second falling edge, and cleared at once when low |
+| A block's first line read as a current source | a bare title line in a subcircuit file is parsed as an element when the file is included | every block file starts with a comment line |
+
+## Core-clock path
+
+| failure | cause | fix |
+|---|---|---|
+| OUTDIV never divided in transient | the circuit is exactly symmetric | the bench starts the master off balance |
+| OUTDIV bias at a third of its current | 2/1 um bias PMOS starved | 4/0.5 um |
+| Stacked tail CML failed at slow 5.72 GHz | the tail went into triode at the balance point | tail-less latch with AC-coupled clock devices |
+| Far-end duty 44% at slow | CML swing fell to 0.35 V hot | 3.2 um loads and 5 um clock devices |
+| Spine reached only 0.72 V | single fingers of 48 to 56 um gave 40% of their current | fingers of 4.2 um or less |
+| Duty error grew from 6% to 17% through the driver at slow | fan-out 3.7 taper with slow inner edges | fan-out 2.6 or less |
+| The enable gate moved in mid-pulse at slow | the gate latch took 150 ps and its clock buffer lagged | faster inverting latches, a four-latch chain, the gate latch clocked by the rails |
+
+## Closed loop
+
+| failure | cause | fix |
+|---|---|---|
+| The closed run at fast did not finish in the bench's 30 minutes | 1130 MOSFETs at about 5.7 CPU-s a simulated ns, 3.75 Newton iterations at each 4 ps point | the divider was cut from 383 to 168 MOSFETs, and the closed run then took 25 to 28 CPU-minutes a corner |
+| The loop would start about 5 MHz below the preset | trapezoidal integration at 4 ps runs the tank 0.1% slower than at 2 ps | the preset is measured with the loop's own time step |
+| At tt the error passed through zero and held -60 to -75 ps for 300 ns | the preset was found at vprop = vdd/2, but vprop rests at 0.577 V in the loop, and the whole deck's loads moved the tank a further 6 MHz; the proportional path held that offset with a phase error that the integral path removes with its 300 ns time constant | the preset is searched at vprop = vcm, then vint is trimmed in the whole deck with the pumps off |
+| At tt the error settled towards -31 ps | the divider's output rose in 90 ps (20 to 80%), three times slower than ref, so the PFD's fb path ran 32 ps behind its ref path (464 against 432 ps to dnb and upb) | a two-inverter driver on the divider output |
+| The closed run at slow stopped with a time step of 5e-24 s, twice | ngspice cut the step to nothing at a breakpoint of the ref source; rounding the breakpoints to 1 ps did not help | breakpoints within 0.1 ps of a time point are dropped (minbreak), which gear integration would also have cured |

@@ -39,7 +39,7 @@ names the test or run that covers it, and says so where that test does not exist
      - The divider is released on a rising edge of ref, and the PFD is enabled on the falling edge after
        it.
      - The loop bench prints the release latency: 219, 398 and 101 ps at tt, slow and fast. With one
-       oscillator cycle added, slow passes the plan's 400 ps, and stays open in the pending list. Rows
+       oscillator cycle added, slow exceeds the plan's 400 ps, and stays open in the pending list. Rows
        wake_agreement and relock (not built yet).
    * - R4
      - A 5-compare search ends up to a band step plus a count from the target, so vint must move 0.41 V,

@@ -26,8 +26,8 @@ BIAS: constant-gm core with start-up, V/R pump reference, vcm, preset levels and
 
 Every figure below comes from the schematic, since no block is drawn yet. Each was simulated by
 `signoff sim signoff/nitka.toml BENCH --corner CORNER`, which runs the bench exactly as `signoff run` does,
-and `.ci/run` on a clean clone of the same code gave the same figures (CPU times aside). The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast
-(ff, 1.26 V, -40 °C). Figures that miss their limit are marked, and stand in `signoff/pending` with the reason.
+and `.ci/run` on a clean clone of the same code gave the same figures (CPU times aside). The corners are tt
+(1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C). Figures that miss their limit are marked, and stand in `signoff/pending` with the reason.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|

@@ -5,12 +5,12 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := vco drift div out bias loop
+BENCHES := vco drift div out bias loop model pump logic reset
 
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all loop $(filter-out loop,$(BENCHES)) unit signoff test plots clean
+.PHONY: all $(BENCHES) unit rtl signoff test params plots filter-noise clean
 
 all: test
 
@@ -20,17 +20,20 @@ $(PYTHON): requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
 	touch $@
 
-# closed loop on transistors at one corner
-loop: $(PYTHON)
-	$(SIGNOFF) sim signoff/nitka.toml loop --corner $(CORNER)
-
-# one block bench at one corner
-$(filter-out loop,$(BENCHES)): $(PYTHON)
+# one bench at one corner (loop: the settling run and the transistor run)
+$(BENCHES): $(PYTHON)
 	$(SIGNOFF) sim signoff/nitka.toml $@ --corner $(CORNER)
 
 # measurement code against known answers
 unit: $(PYTHON)
 	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# CTRL through Icarus, Verilator's lint and Yosys synthesis, each of which must be clean
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/ctrl.vvp rtl/ctrl.sv
+	verilator --lint-only -Wall rtl/ctrl.sv
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/ctrl.sv; synth -top ctrl; check -assert; stat"
 
 # every configuration, whole
 signoff: $(PYTHON)
@@ -40,11 +43,19 @@ signoff: $(PYTHON)
 	done
 	$(PYTHON) tools/cpu.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 
-test: unit signoff
+test: unit rtl signoff
 
-# README plots from the last tt runs of the vco and loop benches
+# the logic's parameter sets from the last model bench runs at tt, slow and fast
+params: $(PYTHON)
+	$(PYTHON) tools/params.py build/signoff tests/cases
+
+# README plots from the last tt runs of the vco, loop and model benches
 plots: $(PYTHON)
 	$(PYTHON) tools/plots.py build/signoff doc
+
+# oscillator phase noise by source with the tail filter as built and detuned, at tt
+filter-noise: $(PYTHON)
+	$(PYTHON) tools/filter_noise.py build/filter_noise doc/phase_noise_vco.png
 
 clean:
 	rm -rf build

@@ -1,29 +1,45 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors"""
+"""Closed loop: settling run and transistor run"""
 
+import json
 import os
+import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from nitka import measure, spice  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from nitka import characterise, measure, model, spice  # noqa: E402
 
 N = 25
 F_TARGET = 5.0e9
 T_REF = 5e-9
 FIRST_REF = 1e-9
-RELEASE_EDGE = 2
+RELEASE_EDGE = 1
 STEP = 60e-12
-CYCLES = 60
-LAST = 10
 ICP_CODE = 7
 KICK = 0.05
-TRIMS = 3
-# The preset is measured with the loop's own time step, because trapezoidal integration at 50 points a
-# cycle runs the tank about 0.1% slow, and the loop would start 5 MHz off.
+# The tank is simulated at 4 ps in every deck that holds it, because trapezoidal integration at 50
+# points a cycle runs it about 0.1% slow, and a preset found at another step would start the loop
+# 5 MHz off.
 STEP_MAX = 4e-12
+
+# preset
+VINT_SPREAD = 0.03
+OPEN_START = 4e-9
+PULL_WINDOW = (0.2e-9, 0.7e-9)
+
+# runs
+SETTLE_CYCLES = 300
+SETTLE_STEP_MAX = 200e-12
+TRANSISTOR_CYCLES = 20
+LAST = 10
+DRIFT_CYCLES = 20
+TAIL_START = 100
+SIGN_CYCLES = 3
 
 PARENTS = """.include sg13g2_stdcell.spice
 .include models/coil.sp
@@ -34,80 +50,147 @@ PARENTS = """.include sg13g2_stdcell.spice
 """
 
 
+# Measurements
+
+def window_frequency(time, tank, start, stop):
+    """Mean frequency over the whole tank periods between start and stop."""
+    edges = measure.crossings(time, tank, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise measure.MeasureError(f"{len(edges)} tank edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def tank_counts(time, tank, fb_edges):
+    """Tank cycles between each pair of successive fb edges."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if len(fb_edges) < 2:
+        raise measure.MeasureError("fewer than two fb edges to count between")
+    tank_edges = measure.crossings(time, tank, 0.0)
+    if len(tank_edges) == 0 or tank_edges[0] > fb_edges[0] or tank_edges[-1] < fb_edges[-1]:
+        raise measure.MeasureError("the tank trace does not cover the fb edges")
+    return np.diff(np.searchsorted(tank_edges, fb_edges))
+
+
+def worst_count(counts, ratio=N):
+    """The count farthest from ratio, so that a single wrong period shows."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise measure.MeasureError("no fb period was counted")
+    return int(counts[np.argmax(np.abs(counts - ratio))])
+
+
+def correction_sign(error, change):
+    """+1 when the frequency change pulls the error in, else -1.
+
+    A positive error is a lagging fb, which a higher frequency pulls in.
+    """
+    if not (np.isfinite(error) and np.isfinite(change)) or error == 0:
+        raise measure.MeasureError("no error or no frequency change to judge the correction by")
+    return 1 if error * change > 0 else -1
+
+
+def drift(errors, count=DRIFT_CYCLES):
+    """Change of the straight line through the last count errors, from its first cycle to its last."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < count or count < 3 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"need {count} finite errors for the drift, got {len(errors)}")
+    slope = np.polyfit(np.arange(count), errors[-count:], 1)[0]
+    return float(slope * (count - 1))
+
+
+def tail_fit(times, values, shortest=10e-9, longest=10e-6):
+    """Fit values = final + amplitude exp(-(t - t0) / tau) and return tau, final and amplitude.
+
+    tau is searched on a log grid and refined by golden section, with final and amplitude solved
+    exactly at each tau.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(times) < 10 or times.shape != values.shape:
+        raise measure.MeasureError("too few points for the tail fit")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))) or np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("the tail holds a value that is not finite or a time out of order")
+    elapsed = times - times[0]
+
+    def residual(tau):
+        basis = np.column_stack((np.ones_like(elapsed), np.exp(-elapsed / tau)))
+        solution = np.linalg.lstsq(basis, values, rcond=None)[0]
+        return float(np.sum((basis @ solution - values) ** 2)), solution
+
+    grid = np.geomspace(shortest, longest, 121)
+    best = int(np.argmin([residual(tau)[0] for tau in grid]))
+    if best in (0, len(grid) - 1):
+        raise measure.MeasureError("no time constant between the search limits fits the tail")
+    low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left = high - golden * (high - low)
+        right = low + golden * (high - low)
+        if residual(np.exp(left))[0] < residual(np.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = float(np.exp((low + high) / 2))
+    final, amplitude = residual(tau)[1]
+    if abs(amplitude) < 0.1 * np.ptp(values) or np.ptp(values) == 0:
+        raise measure.MeasureError("the tail holds no exponential to fit")
+    if tau > elapsed[-1]:
+        raise measure.MeasureError(f"the tail's time constant ({tau * 1e9:.0f} ns) is longer than the tail "
+                                   f"({elapsed[-1] * 1e9:.0f} ns), so it is not measured")
+    return tau, float(final), float(amplitude)
+
+
+def halving_time(times, errors):
+    """Time from the first error until the error first falls to half of it."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 2 or times.shape != errors.shape or errors[0] == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("no step to halve")
+    scaled = errors / errors[0]
+    below = np.nonzero(scaled <= 0.5)[0]
+    if len(below) == 0:
+        raise measure.MeasureError("the error never fell to half of the step")
+    index = below[0]
+    fraction = (scaled[index - 1] - 0.5) / (scaled[index - 1] - scaled[index])
+    return float(times[index - 1] + fraction * (times[index] - times[index - 1]) - times[0])
+
+
+def agreement(measured, modelled):
+    """Largest gap between two responses to the same step, as a share of the step (the first error)."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if len(measured) < 2 or measured.shape != modelled.shape:
+        raise measure.MeasureError("the responses to compare differ in length or are empty")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))) or measured[0] == 0:
+        raise measure.MeasureError("the responses to compare hold no step or a value that is not finite")
+    return float(np.max(np.abs(measured - modelled)) / abs(measured[0]))
+
+
+def iterations(log):
+    """Newton iterations of the transient, from ngspice's rusage."""
+    found = re.findall(r"^Transient iterations\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1 or not found[0].isdigit():
+        raise measure.MeasureError(f"{len(found)} transient iteration counts in the log, need exactly one")
+    return int(found[0])
+
+
+def analysis_seconds(log):
+    """CPU time of the analysis, from ngspice's rusage."""
+    found = re.findall(r"^Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{len(found)} analysis times in the log, need exactly one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise measure.MeasureError(f"analysis time {found[0]!r} is not a number") from None
+
+
+# Decks
+
 def bits(value, count, prefix, vdd):
     return "\n".join(f"V{prefix}{index} {prefix}{index} 0 {vdd * ((value >> index) & 1)}"
                      for index in range(count))
-
-
-def oscillator_deck(vdd, band, vint):
-    return f"""* oscillator at the corner
-{spice.includes()}.include models/coil.sp
-.include blocks/osc.sp
-Vdd vdd 0 {vdd}
-Xbias vdd ivco vdd vdd vdd vcm vvar vmid vlo vhi vdd 0 bias
-Xosc vint vcm b0 b1 b2 b3 b4 vdd ivco vvar ckd ckp ckn vdd 0 osc
-Xw_ckd ckd 0 cparasitic c=6f
-Xw_ckp ckp 0 cparasitic c=4f
-Xw_ckn ckn 0 cparasitic c=4f
-Vvint vint 0 {vint}
-{bits(band, 5, 'b', vdd)}
-.ic v(xosc.outp)={KICK} v(xosc.outn)={-KICK}
-.options method=trap klu
-.tran {STEP_MAX:.0e} 8n 0 {STEP_MAX:.0e}
-.save v(xosc.outp) v(xosc.outn) v(vcm)
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata tank.txt v(xosc.outp) v(xosc.outn) v(vcm)
-.endc
-.end
-"""
-
-
-def oscillator_frequency(folder, vdd, band, vint):
-    name = f"osc_b{band}_v{vint:.4f}"
-    spice.run(oscillator_deck(vdd, band, vint), folder, name)
-    time, wave = measure.read_wrdata(folder / "tank.txt")
-    tank = wave["v(xosc.outp)"] - wave["v(xosc.outn)"]
-    frequency = measure.frequency(time, tank, 0.0, start=4e-9)
-    print(f"  band {band:2d} vint {vint:.4f} V: {frequency / 1e9:.4f} GHz", flush=True)
-    return frequency, wave["v(vcm)"][-1]
-
-
-def find_preset(folder, vdd):
-    """Band, vint and the gain in that band that put the oscillator at F_TARGET, vprop at vcm."""
-    print("searching the band for 5.0 GHz", flush=True)
-    low, high = 0, 31
-    measured = {}
-    while high - low > 1:
-        middle = (low + high) // 2
-        measured[middle], vcm = oscillator_frequency(folder, vdd, middle, 0.6)
-        if measured[middle] > F_TARGET:
-            low = middle
-        else:
-            high = middle
-    for band in (low, high):
-        if band not in measured:
-            measured[band], vcm = oscillator_frequency(folder, vdd, band, 0.6)
-    band = min((low, high), key=lambda code: abs(measured[code] - F_TARGET))
-
-    print(f"fitting vint in band {band}", flush=True)
-    points = [(0.6, measured[band])]
-    vint = 0.5 if measured[band] > F_TARGET else 0.7
-    for _ in range(3):
-        points.append((vint, oscillator_frequency(folder, vdd, band, vint)[0]))
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        if f1 == f0:
-            raise measure.MeasureError("oscillator frequency does not move with vint")
-        gain = (f1 - f0) / (v1 - v0)
-        vint = v1 + (F_TARGET - f1) / gain
-        if abs(F_TARGET - f1) < 0.5e6:
-            vint = v1
-            break
-    if not 0.2 <= vint <= 1.0:
-        raise measure.MeasureError(f"vint for 5.0 GHz is {vint:.3f} V, outside the pump's range")
-    return band, vint, gain, vcm
 
 
 def ref_pwl(edges, stop, vdd, edge=50e-12):
@@ -116,13 +199,58 @@ def ref_pwl(edges, stop, vdd, edge=50e-12):
         fall = rise + T_REF / 2
         points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd),
                    (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
-    points = [point for point in points if point[0] < stop]
-    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return " ".join(f"{time:.7e} {value:g}" for time, value in points if time < stop)
 
 
-def loop_deck(vdd, band, vint, vcm, ref_edges, release, stop):
+def fb_driver():
+    """The divider's fb driver (its Xpo and Xno inverter stages), copied from the divider block to
+    run from mark to fb."""
+    lines = []
+    for line in (ROOT / "blocks" / "div.sp").read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and re.fullmatch(r"X[pn]o\d+", fields[0]):
+            nodes = {"out": "fb", "vdd": "vdd", "vss": "0", "mark": "mark"}
+            ports = [nodes.get(node, f"driver_{node}") for node in fields[1:5]]
+            lines.append(" ".join([f"{fields[0]}_model"] + ports + fields[5:]))
+    if len(lines) < 4 or len(lines) % 2 or not any(" fb " in line for line in lines):
+        raise measure.MeasureError(f"the divider's fb driver has {len(lines)} devices, none of them driving fb")
+    return "\n".join(lines)
+
+
+def controls(vdd, release, pumps):
+    """Static controls, with div_run and, if pumps, pump_en raised at release."""
     enable = f"PWL(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd})"
-    return f"""* closed loop
+    return f"""{bits(ICP_CODE, 4, 'icp', vdd)}
+Vrst rst 0 0
+Vnsel nsel 0 0
+Vpre0 pre0 0 0
+Vpre1 pre1 0 0
+Vhold hold 0 0
+Vbias_en bias_en 0 {vdd}
+Vpump_en pump_en 0 {enable if pumps else 0}
+Vdiv_run div_run 0 {enable}"""
+
+
+def control_block(data, vectors):
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data} {' '.join(vectors)}
+rusage traniter tranpoints
+rusage
+.endc
+.end
+"""
+
+
+TRANSISTOR_VECTORS = ["v(ref)", "v(fb)", "v(vint)", "v(vprop)", "i(vdd)", "v(xtop.xosc.outp)",
+                      "v(xtop.xosc.outn)"]
+
+
+def transistor_deck(vdd, band, vint, vcm, vprop, ref_edges, release, stop, pumps=True):
+    """Every block on transistors; with pumps False only the divider is released."""
+    return f"""* closed loop on transistors
 {spice.includes()}{PARENTS}
 Vdd vdd 0 {vdd}
 Vref ref_source 0 PWL({ref_pwl(ref_edges, stop, vdd)})
@@ -130,107 +258,362 @@ Rref ref_source ref 100
 Xtop ref rst nsel b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 pre0 pre1 hold pump_en
 + vco_en div_run out_en bias_en vint vprop fb clk100 fb100 spine vdd 0 nitka
 {bits(band, 5, 'b', vdd)}
-{bits(ICP_CODE, 4, 'icp', vdd)}
-Vrst rst 0 0
-Vnsel nsel 0 0
-Vpre0 pre0 0 0
-Vpre1 pre1 0 0
-Vhold hold 0 0
+{controls(vdd, release, pumps)}
 Vvco_en vco_en 0 {vdd}
-Vbias_en bias_en 0 {vdd}
 Vout_en out_en 0 {vdd}
-Vpump_en pump_en 0 {enable}
-Vdiv_run div_run 0 {enable}
-.ic v(vint)={vint} v(vprop)={vcm} v(xtop.xosc.outp)={KICK} v(xtop.xosc.outn)={-KICK}
+.ic v(vint)={vint} v(vprop)={vprop} v(xtop.xosc.outp)={KICK} v(xtop.xosc.outn)={-KICK}
 * Drop breakpoints within 0.1 ps of a time point. At slow, ngspice cut the step to 5e-24 s at a ref
 * breakpoint and stopped.
 .options method=trap klu minbreak=1e-13
 .tran {STEP_MAX:.0e} {stop:.4e} 0 {STEP_MAX:.0e}
-.save v(ref) v(fb) v(vint) v(vprop) i(vdd) v(xtop.xosc.outp) v(xtop.xosc.outn)
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata loop.txt v(ref) v(fb) v(vint) v(vprop) i(vdd) v(xtop.xosc.outp) v(xtop.xosc.outn)
-.endc
-.end
-"""
+.save {' '.join(TRANSISTOR_VECTORS)}
+{control_block('loop.txt', TRANSISTOR_VECTORS)}"""
+
+
+SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(vint)", "v(vprop)"]
+
+
+def settle_deck(vdd, vint, vcm, ref_edges, release, stop, oscillator, pumps=True):
+    parameters = " ".join(f"{name}={value:.10g}" for name, value in oscillator.items())
+    return f"""* settling run with a behavioural oscillator and divider
+{spice.includes()}.include sg13g2_stdcell.spice
+.include models/oscdiv.sp
+Vdd vdd 0 {vdd}
+Vref ref_source 0 PWL({ref_pwl(ref_edges, stop, vdd)})
+Rref ref_source ref 100
+* the divider's release gates on ref, 2.5 um of gate width
+Xw_ref ref 0 cparasitic c=6f
+
+* bias, with the oscillator's mirror and OUTDIV's bias diode as its loads
+Xbias bias_en ivco icpp icpi iout vcm vvar vmid vlo vhi vdd 0 bias
+Xload_vco ivco ivco vdd vdd sg13_lv_pmos w=12u l=0.3u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+Xload_out iout iout vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* oscillator and divider
+Xosc vint vprop vvar mark 0 oscdiv {parameters}
+{fb_driver()}
+Xw_fb fb 0 cparasitic c=8f
+
+* PFD, pumps and filter, wired as in the analog top
+Xpfd ref fb pump_en up upb dn dnb vdd 0 pfd
+Xw_up up 0 cparasitic c=3f
+Xw_upb upb 0 cparasitic c=3f
+Xw_dn dn 0 cparasitic c=3f
+Xw_dnb dnb 0 cparasitic c=3f
+Xcpp up upb dn dnb pump_en icpp icp0 icp1 icp2 icp3 vprop vdd 0 cpp
+Xcpi up upb dn dnb pump_en icpi icp0 icp1 icp2 icp3 hold pre0 pre1 vmid vlo vhi vint vdd 0 cpi
+Xlf vprop vint vcm 0 lf
+Xw_vprop vprop 0 cparasitic c=20f
+Xw_vint vint 0 cparasitic c=20f
+
+* clocks for the logic, as loads of fb and ref
+Xrun div_hold div_run vdd 0 sg13g2_inv_1
+Xfb100 fb div_hold fb100 vdd 0 div2
+Xclk100 ref rst clk100 vdd 0 div2
+
+{controls(vdd, release, pumps)}
+.ic v(vint)={vint} v(vprop)={vcm}
+.options method=trap klu minbreak=1e-13
+.tran {STEP_MAX:.0e} {stop:.4e} 0 {SETTLE_STEP_MAX:.0e}
+.save {' '.join(SETTLE_VECTORS)}
+{control_block('settle.txt', SETTLE_VECTORS)}"""
+
+
+# Preset
+
+def own_lock_band(folder, vdd, levels):
+    """The band that the oscillator alone puts nearest F_TARGET at vmid, a first guess of vint for
+    F_TARGET in it, and Kvp there."""
+    table = characterise.oscillator_bands(folder, vdd, levels, targets=(F_TARGET,))
+    band = table["lock_bands"][N]
+    curve = table["bands"][band]
+    vint = characterise.lock_point(curve["vint_v"], curve["freq_hz"], F_TARGET)
+    kvp = characterise.proportional_gain(folder, vdd, levels, [(band, vint)])[band]
+    return band, vint, kvp
+
+
+def tuning_fit(folder, vdd, levels, band, centre):
+    """Parabola through the oscillator's frequency at three vint points about centre, as
+    (centre, square, linear, constant) in powers of vint less centre."""
+    print(f"fitting the tuning curve of band {band} about {centre:.4f} V", flush=True)
+    offsets = np.array([-VINT_SPREAD, 0.0, VINT_SPREAD])
+    frequencies = characterise.oscillator_frequencies(
+        folder, vdd, levels, [(band, centre + offset, None) for offset in offsets], f"tune_{centre:.4f}")
+    return (centre, *np.polyfit(offsets, frequencies, 2))
+
+
+def solve_fit(fit, target):
+    """vint at which the parabola reaches target, and its slope there."""
+    centre, square, linear, constant = fit
+    roots = [root.real for root in np.roots([square, linear, constant - target]) if abs(root.imag) < 1e-12]
+    if not roots:
+        raise measure.MeasureError(f"the tuning curve about {centre:.3f} V does not reach {target / 1e9:.4f} GHz")
+    offset = min(roots, key=abs)
+    if abs(offset) > 4 * VINT_SPREAD:
+        raise measure.MeasureError(f"{target / 1e9:.4f} GHz lies {offset * 1e3:.0f} mV from the fitted points")
+    vint = centre + offset
+    if not characterise.VINT_WINDOW[0] <= vint <= characterise.VINT_WINDOW[1]:
+        raise measure.MeasureError(f"vint for {target / 1e9:.4f} GHz is {vint:.3f} V, outside the window")
+    return float(vint), float(linear + 2 * square * offset)
+
+
+def lock_point(folder, vdd, levels, band, fit, offset):
+    """vint that puts the whole deck at F_TARGET, given the whole deck's offset from the oscillator
+    alone, with the tuning curve refitted about it if it lies outside the fitted points."""
+    target = F_TARGET - offset
+    vint, kvi = solve_fit(fit, target)
+    if abs(vint - fit[0]) > VINT_SPREAD:
+        fit = tuning_fit(folder, vdd, levels, band, vint)
+        vint, kvi = solve_fit(fit, target)
+    return vint, kvi, fit[1]
+
+
+def model_parameters(folder, corner, vdd, temp):
+    """The loop model's parameters, measured on the blocks at this corner."""
+    try:
+        return characterise.measure(folder, corner, vdd, temp)
+    except (model.ModelError, spice.SimulationError) as error:
+        raise measure.MeasureError(f"loop model parameters: {error}") from None
+
+
+# Runs
+
+class Run(threading.Thread):
+    """One ngspice run in its own folder, beside the others."""
+
+    def __init__(self, deck, folder, name):
+        super().__init__(name=name)
+        self.deck, self.folder = deck, Path(folder)
+        self.log = self.error = None
+
+    def run(self):
+        try:
+            self.log = spice.run(self.deck, self.folder, self.name)
+        except (spice.SimulationError, OSError) as error:
+            self.error = error
+
+    def result(self):
+        self.join()
+        if self.error is not None:
+            raise self.error
+        return self.log
+
+
+def compared_edges(time, fb, vdd, after, cycles, scale=1.0):
+    """Ref edges STEP ahead of the first fb edge after the PFD is enabled, that edge's time
+    multiplied by scale."""
+    edges = measure.crossings(time, fb, vdd / 2)
+    edges = edges[edges > after]
+    if len(edges) == 0:
+        raise measure.MeasureError("the divider gave no edge after its release")
+    return [edges[0] * scale - STEP + index * T_REF for index in range(cycles)]
+
+
+def timing():
+    nominal = [FIRST_REF + index * T_REF for index in range(RELEASE_EDGE + 1)]
+    # raise div_run and pump_en 1 ns after the ref edge before the release edge, as the logic would
+    release = nominal[RELEASE_EDGE - 1] + 1e-9
+    # the PFD is enabled on the second falling edge of ref after that
+    enabled = nominal[RELEASE_EDGE] + T_REF / 2
+    return nominal, release, enabled
+
+
+def errors_of(time, wave, vdd, first):
+    """Compared edge times and errors (fb less ref) from the first compared edge on."""
+    return measure.phase_errors(time, wave["v(ref)"], wave["v(fb)"], vdd / 2, start=first - T_REF / 4)
+
+
+def settle_run(folder, vdd, vint, vcm, oscillator):
+    """Open run for the fb phase, then the closed deck, started beside the transistor run."""
+    nominal, release, enabled = timing()
+    stop = enabled + T_REF + 1.5e-9
+    spice.run(settle_deck(vdd, vint, vcm, nominal, release, stop, oscillator, pumps=False), folder, "settle_open")
+    time, wave = measure.read_wrdata(folder / "settle.txt")
+    compared = compared_edges(time, wave["v(fb)"], vdd, enabled + 1e-9, SETTLE_CYCLES)
+    stop = compared[-1] + T_REF / 2
+    print(f"settling run: {SETTLE_CYCLES} reference cycles, ref {STEP * 1e12:.0f} ps ahead", flush=True)
+    run = Run(settle_deck(vdd, vint, vcm, nominal + compared, release, stop, oscillator), folder, "settle")
+    run.start()
+    return run, compared[0]
+
+
+def open_run(folder, vdd, band, vint, vcm):
+    """Every block with the pumps off: the frequency at vprop = vcm, vprop's start, and the ref edges
+    to compare once vint is moved to the lock point.
+
+    The tank's swing pulls vprop up as it starts, and the pull decays through Rp. The frequency is
+    taken back to vprop = vcm with Kvp, and the closed run starts vprop that much below vcm so that
+    it sits near vcm when the first edges are compared.
+    """
+    nominal, release, enabled = timing()
+    stop = enabled + T_REF + 1.5e-9
+    print("running every block with the pumps off", flush=True)
+    log = spice.run(transistor_deck(vdd, band, vint, vcm, vcm, nominal, release, stop, pumps=False),
+                    folder, "open")
+    time, wave = measure.read_wrdata(folder / "loop.txt")
+    tank = wave["v(xtop.xosc.outp)"] - wave["v(xtop.xosc.outn)"]
+    pull = measure.average(time, wave["v(vprop)"], *PULL_WINDOW) - vcm
+    offset = measure.average(time, wave["v(vprop)"], OPEN_START, stop) - vcm
+    frequency = window_frequency(time, tank, OPEN_START, stop)
+    print(f"  {frequency / 1e9:.5f} GHz at vint {vint:.4f} V with vprop {offset * 1e3:+.1f} mV from vcm; "
+          f"the tank's start pulled vprop up {pull * 1e3:.1f} mV ({analysis_seconds(log):.0f} CPU-s)", flush=True)
+
+    # The tank runs from time 0, so a frequency moved to F_TARGET moves the fb edges in proportion to
+    # their time.
+    scale = window_frequency(time, tank, 0.0, stop) / F_TARGET
+    compared = compared_edges(time, wave["v(fb)"], vdd, enabled + 1e-9, TRANSISTOR_CYCLES, scale)
+    return frequency, offset, vcm - pull, compared
+
+
+def transistor_run(folder, vdd, band, vint, vcm, vprop, compared):
+    nominal, release, _ = timing()
+    stop = compared[-1] + T_REF / 2
+    print(f"transistor run: {TRANSISTOR_CYCLES} reference cycles, ref {STEP * 1e12:.0f} ps ahead", flush=True)
+    run = Run(transistor_deck(vdd, band, vint, vcm, vprop, nominal + compared, release, stop), folder, "loop")
+    run.start()
+    return run
+
+
+# Figures
+
+def settle_figures(folder, vdd, first, log):
+    time, wave = measure.read_wrdata(folder / "settle" / "settle.txt")
+    edges, errors = errors_of(time, wave, vdd, first)
+    if len(errors) < SETTLE_CYCLES - 1:
+        raise measure.MeasureError(f"only {len(errors)} compared edges in the settling run")
+    try:
+        tau, final, _ = tail_fit(edges[TAIL_START:], errors[TAIL_START:])
+    except measure.MeasureError as error:
+        print(f"settling run: {error}", flush=True)
+        tau = final = None
+    with open(folder / "lock.csv", "w") as table:
+        table.write("cycle,time_ns,error_ps,vprop_v,vint_v\n")
+        for index, (edge, error) in enumerate(zip(edges, errors)):
+            table.write(f"{index},{edge * 1e9:.4f},{error * 1e12:.3f},"
+                        f"{np.interp(edge, time, wave['v(vprop)']):.5f},{np.interp(edge, time, wave['v(vint)']):.5f}\n")
+    figures = {"start_error_ps": abs(errors[0]) * 1e12, "end_error_ps": measure.worst(errors[-LAST:]) * 1e12,
+               "drift_ps": drift(errors) * 1e12, "settle_cycles": len(errors),
+               "settle_newton_iterations": iterations(log), "settle_cpu_s": analysis_seconds(log)}
+    if tau is not None:
+        figures.update({"tail_tau_ns": tau * 1e9, "tail_final_ps": final * 1e12})
+    try:
+        figures["settle_halving_ns"] = halving_time(edges, errors) * 1e9
+    except measure.MeasureError as error:
+        print(f"no halving time in the settling run: {error}", flush=True)
+    return figures, errors
+
+
+def transistor_figures(folder, vdd, vcm, first, log):
+    time, wave = measure.read_wrdata(folder / "transistor" / "loop.txt")
+    edges, errors = errors_of(time, wave, vdd, first)
+    if len(errors) < TRANSISTOR_CYCLES - 1:
+        raise measure.MeasureError(f"only {len(errors)} compared edges in the transistor run")
+    tank = wave["v(xtop.xosc.outp)"] - wave["v(xtop.xosc.outn)"]
+    fb_edges = edges + errors
+    open_frequency = window_frequency(time, tank, OPEN_START, edges[0])
+    pulled = window_frequency(time, tank, edges[0], edges[SIGN_CYCLES])
+    window = (edges[-LAST], edges[-1])
+    power = -measure.average(time, wave["i(vdd)"], *window) * vdd
+    figures = {"step_ps": errors[0] * 1e12,
+               "preset_offset_mhz": (open_frequency - F_TARGET) / 1e6,
+               "vprop_start_mv": (measure.average(time, wave["v(vprop)"], OPEN_START, edges[0]) - vcm) * 1e3,
+               "fb_count": worst_count(tank_counts(time, tank, fb_edges)),
+               "correction_sign": correction_sign(errors[0], pulled - open_frequency),
+               "transistor_end_error_ps": measure.worst(errors[-3:]) * 1e12,
+               "power_mw": power * 1e3,
+               "newton_iterations": iterations(log),
+               "cpu_s": analysis_seconds(log)}
+    try:
+        figures["halving_ns"] = halving_time(edges, errors) * 1e9
+    except measure.MeasureError as error:
+        print(f"no halving time: {error}", flush=True)
+    rows = [(edge, error, np.interp(edge, time, wave["v(vprop)"]), np.interp(edge, time, wave["v(vint)"]))
+            for edge, error in zip(edges, errors)]
+    return figures, errors, rows
+
+
+def write_transistor_table(folder, rows, modelled):
+    with open(folder / "transistor.csv", "w") as table:
+        table.write("cycle,time_ns,error_ps,model_ps,vprop_v,vint_v\n")
+        for index, (edge, error, vprop, vint) in enumerate(rows):
+            model_ps = f"{modelled[index] * 1e12:.3f}" if modelled is not None else ""
+            table.write(f"{index},{edge * 1e9:.4f},{error * 1e12:.3f},{model_ps},{vprop:.5f},{vint:.5f}\n")
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print(f"closed loop at {corner}, vdd {vdd} V", flush=True)
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    print(f"closed loop at {corner}, vdd {vdd} V, {temp} C", flush=True)
 
-    band, vint, gain, vcm = find_preset(folder, vdd)
-    print(f"preset: band {band}, vint {vint:.4f} V, vcm {vcm:.4f} V", flush=True)
+    # find the preset with the oscillator alone
+    levels = characterise.bias_levels(folder, vdd)
+    band, guess, kvp = own_lock_band(folder / "preset", vdd, levels)
+    fit = tuning_fit(folder / "preset", vdd, levels, band, guess)
+    vint, _ = solve_fit(fit, F_TARGET)
 
-    nominal = [FIRST_REF + index * T_REF for index in range(RELEASE_EDGE + 2)]
-    release_edge = nominal[RELEASE_EDGE]
-    # Raise div_run and pump_en 1 ns after the ref edge before the release edge, as the logic on clk100 would.
-    release = nominal[RELEASE_EDGE - 1] + 1e-9
+    # move the preset to the whole deck's lock point
+    frequency, offset, vprop, compared = open_run(folder / "transistor", vdd, band, vint, levels.vcm)
+    alone = np.polyval(fit[1:], vint - fit[0])
+    deck_offset = frequency - kvp * offset - alone
+    trimmed, kvi, square = lock_point(folder / "preset", vdd, levels, band, fit, deck_offset)
+    oscillator = {"ratio": N, "f0": F_TARGET, "vi0": trimmed, "vp0": levels.vcm, "ki1": kvi, "ki2": square,
+                  "kp1": kvp, "kp2": 0.0, "high": vdd}
+    print(f"preset: band {band}, vint {trimmed:.4f} V, the whole deck {deck_offset / 1e6:+.2f} MHz from the "
+          f"oscillator alone, Kvi {kvi / 1e6:.1f} MHz/V, Kvp {kvp / 1e6:.1f} MHz/V", flush=True)
 
-    # Trim vint in the whole deck, whose loads and time steps move the tank by a few MHz, with the
-    # pumps still off. The same open run gives the divider's first edge.
-    print("running the loop open to trim vint and find the divider's first edge", flush=True)
-    stop = release_edge + T_REF + 1.5e-9
-    for _ in range(TRIMS):
-        spice.run(loop_deck(vdd, band, vint, vcm, nominal, release, stop), folder, "open")
-        time, wave = measure.read_wrdata(folder / "loop.txt")
-        tank = wave["v(xtop.xosc.outp)"] - wave["v(xtop.xosc.outn)"]
-        before = time < release_edge + T_REF / 2
-        preset = measure.frequency(time[before], tank[before], 0.0, start=4e-9)
-        print(f"  vint {vint:.4f} V: {preset / 1e9:.4f} GHz with the pumps off", flush=True)
-        if abs(preset - F_TARGET) < 0.5e6:
-            break
-        vint += (F_TARGET - preset) / gain
-    else:
-        raise measure.MeasureError(f"vint not trimmed to 5.0 GHz in {TRIMS} open runs")
-    fb_edges = measure.crossings(time, wave["v(fb)"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > release_edge]
-    if len(fb_edges) == 0:
-        raise measure.MeasureError("the divider gave no edge after its release")
-    first_fb = fb_edges[0]
-    latency = first_fb - release_edge - N / preset
-    print(f"first fb edge at {first_fb * 1e9:.4f} ns, latency {latency * 1e12:.1f} ps", flush=True)
+    # run the settling deck beside the transistor deck
+    settle, settle_first = settle_run(folder / "settle", vdd, trimmed, levels.vcm, oscillator)
+    transistor = transistor_run(folder / "transistor", vdd, band, trimmed, levels.vcm, vprop, compared)
 
-    print(f"closing the loop for {CYCLES} reference cycles, phase step {STEP * 1e12:.0f} ps", flush=True)
-    compared = [first_fb - STEP + index * T_REF for index in range(CYCLES + 1)]
-    edges = nominal[:RELEASE_EDGE + 1] + compared
-    stop = compared[CYCLES - 1] + T_REF / 2
-    spice.run(loop_deck(vdd, band, vint, vcm, edges, release, stop), folder, "loop")
-    time, wave = measure.read_wrdata(folder / "loop.txt")
-    ref_times, errors = measure.phase_errors(time, wave["v(ref)"], wave["v(fb)"], vdd / 2,
-                                             start=release_edge + T_REF / 2)
-    if len(errors) < CYCLES - 1:
-        raise measure.MeasureError(f"only {len(errors)} compared edges in {CYCLES} cycles")
-    start_error = abs(errors[0])
-    end_error = measure.worst(errors[-LAST:])
-    window = (ref_times[-LAST], ref_times[-1])
-    supply = measure.average(time, wave["i(vdd)"], *window)
-    power = -supply * vdd
+    # measure the blocks for the loop model while both run
+    params, missing = None, None
+    try:
+        params = model_parameters(folder / "model", corner, vdd, temp)
+        (folder / "model" / "params.json").write_text(json.dumps(params, indent=1))
+    except measure.MeasureError as error:
+        missing = error
+        print(f"loop model not run: {error}", flush=True)
 
-    with open(folder / "lock.csv", "w") as table:
-        table.write("cycle,time_ns,error_ps,vprop_v,vint_v\n")
-        for index, (edge, error) in enumerate(zip(ref_times, errors)):
-            vprop = np.interp(edge, time, wave["v(vprop)"])
-            vint_now = np.interp(edge, time, wave["v(vint)"])
-            table.write(f"{index},{edge * 1e9:.4f},{error * 1e12:.3f},{vprop:.5f},{vint_now:.5f}\n")
+    settle_log = settle.result()
+    print("settling run done", flush=True)
+    figures, settle_errors = settle_figures(folder, vdd, settle_first, settle_log)
+    transistor_log = transistor.result()
+    print("transistor run done", flush=True)
+    more, errors, rows = transistor_figures(folder, vdd, levels.vcm, compared[0], transistor_log)
+    figures.update(more)
 
-    print(f"band = {band}")
-    print(f"vint_preset_v = {vint:.4f}")
-    print(f"latency_ps = {latency * 1e12:.1f}")
-    print(f"cycles = {len(errors)}")
-    print(f"start_error_ps = {start_error * 1e12:.2f}")
-    print(f"end_error_ps = {end_error * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+    # compare with the model
+    modelled = None
+    if params is not None:
+        modelled = model.step_response(params, N, band, ICP_CODE, step_s=errors[0], cycles=len(errors))
+        figures["agreement_pct"] = agreement(errors, modelled) * 100
+        response = model.step_response(params, N, band, ICP_CODE, step_s=settle_errors[0],
+                                       cycles=SETTLE_CYCLES)
+        times = np.arange(SETTLE_CYCLES) * T_REF
+        model_tau = tail_fit(times[TAIL_START:], response[TAIL_START:])[0]
+        figures["model_tau_ns"] = model_tau * 1e9
+        if "tail_tau_ns" in figures:
+            figures["tau_gap_pct"] = abs(figures["tail_tau_ns"] / figures["model_tau_ns"] - 1) * 100
+    write_transistor_table(folder, rows, modelled)
+
+    figures.update({"band": band, "kvp_mhz_per_v": kvp / 1e6, "kvi_mhz_per_v": kvi / 1e6,
+                    "deck_offset_mhz": deck_offset / 1e6, "vint_preset_v": vint, "vint_trimmed_v": trimmed,
+                    "bench_cpu_s": spice.cpu_seconds()})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # A settling run whose tail holds no time constant leaves tau_gap_pct unprinted, so that its row
+    # fails while the lock rows keep the run's other figures.
+    if "tail_tau_ns" not in figures:
+        print("tau_gap_pct not measured: the settling run's tail gave no slow time constant", flush=True)
+    if missing is not None:
+        raise measure.MeasureError(f"agreement and model_tau_ns not measured: {missing}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, KeyError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, model.ModelError, KeyError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -77,7 +77,8 @@ Xladder24 rail tap23 vss rhigh w=0.5u l=4u
 Xvar_top rail vvar vss rppd w=0.5u l=116.5u $ 60 kohm, 6 uA through the pair
 Xvar_bottom vvar vss vss rhigh w=0.5u l=42.6u $ 126 kohm, 38 kohm behind vvar
 * Filter the divider's thermal noise, which reaches both varactor pairs at about 300 MHz/V. With the
-* oscillator's 1 pF alone it sets -105 dBc/Hz at 1 MHz. vvar still settles in 1.3 us, inside the BIAS state.
+* oscillator's 12 pF on vvar it sets about -117 dBc/Hz at 1 MHz, and vvar settles to 0.1 mV in 5.3 to 7.7 us,
+* inside the 8 us of the BIAS state.
 Xvar_decouple vvar vss cap_cmim w=52u l=52u $ 4.1 pF
 
 * force vdd/4 across the ivco Rref

@@ -85,11 +85,14 @@ Xnn1 n34 b3 nn1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88
 Xnn2 nn1 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as pn1
 
 * drive fb
-* The PFD compares fb with ref at their mid-supply points, but its input gates trip on the whole edge.
-* The marker's own 90 ps edge put the PFD's fb path 32 ps behind its ref path, so fb is driven with
-* edges as fast as those of ref.
-Xpo1 markb mark vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fan-out 3
+* The PFD's input gates switch about 0.6 ps later for each ps of 20 to 80% edge time, so fb must rise as
+* fast as ref at every corner. Two stages gave 60 ps at slow and put the fb path 18 ps behind ref.
+Xpo1 markb mark vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on the marker
 Xno1 markb mark vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as po1
-Xpo2 out markb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 8 fF of wire and the PFD and DIV2 inputs, 30 ps edges
-Xno2 out markb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as po2
+Xpo2 fb1 markb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ taper of 2.5
+Xno2 fb1 markb vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ as po2
+Xpo3 fb2 fb1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ taper of 2.4
+Xno3 fb2 fb1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as po3
+Xpo4 out fb2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 8 fF of wire and the PFD and DIV2 inputs, 33 ps edges at slow
+Xno4 out fb2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as po4
 .ends div

@@ -2,10 +2,13 @@
 .subckt lf vprop vint vcm vss
 
 * proportional branch
-XRp vprop vcm vss rppd w=1u l=116.5u b=0 $ 30.0 kohm at tt, 116 squares of 260 ohm/sq and the two heads
-* Cp sets the ripple pole with Rp at 20 MHz, so vprop needs 0.265 pF in all. The oscillator's
-* varactor pair brings 0.10 pF, the 200 um of wire from the pumps and to the oscillator 20 fF,
-* the pump output 19 fF and the resistor 8 fF, which leaves 0.118 pF for this capacitor.
+* Raise Rp 20% above the plan's 30 kohm, because CPP delivers only 0.83 to 0.87 of its held current per
+* second of phase error at tt and slow, and the calibration, which scales both pumps together, can't
+* restore the loop's damping. With 30 kohm the model peaked by 1.7 dB at fast.
+XRp vprop vcm vss rppd w=1u l=139.5u b=0 $ 36 kohm at tt, 139 squares of 260 ohm/sq and the two heads
+* The oscillator's varactor pair puts 0.18 to 0.20 pF on vprop, the 200 um of wire from the pumps and to
+* the oscillator 20 fF, the pump output 19 fF and the resistor 10 fF, so vprop holds about 0.35 pF in all
+* with this capacitor, and the ripple pole is near 12.5 MHz.
 XCp vprop vcm cap_cmim w=8.85u l=8.85u
 
 * integral capacitor, 25 plates of 2.0 pF

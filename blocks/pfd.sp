@@ -46,7 +46,7 @@ Xupa up_a qup vdd vss sg13g2_inv_2
 Xupi up_i up_a vdd vss sg13g2_inv_2
 Xupbdrv upb up_i vdd vss sg13g2_inv_8
 XupTGn up_a vdd up_t vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ matches the inv_2 fall
-XupTGp up_a vss up_t vdd sg13_lv_pmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ matches the inv_2 rise
+XupTGp up_a vss up_t vdd sg13_lv_pmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u $ 1.75u let up fall 10 to 18 ps after upb rose
 Xupdrv up up_t vdd vss sg13g2_inv_8
 
 * dn outputs, built exactly like up
@@ -54,6 +54,6 @@ Xdna dn_a qdn vdd vss sg13g2_inv_2
 Xdni dn_i dn_a vdd vss sg13g2_inv_2
 Xdnbdrv dnb dn_i vdd vss sg13g2_inv_8
 XdnTGn dn_a vdd dn_t vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ as XupTGn
-XdnTGp dn_a vss dn_t vdd sg13_lv_pmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ as XupTGp
+XdnTGp dn_a vss dn_t vdd sg13_lv_pmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u $ as XupTGp
 Xdndrv dn dn_t vdd vss sg13g2_inv_8
 .ends pfd

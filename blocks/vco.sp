@@ -10,23 +10,34 @@ XMnand_pa tail_off en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p p
 XMnand_pb tail_off en_slow vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as nand_pa
 XMnand_na tail_off en nand_mid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ stack of two, as nand_pa
 XMnand_nb nand_mid en_slow vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as nand_na
-XMon_n tail_on tail_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives only the 100 fF of ccomp
-XMon_p tail_on tail_off vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMon_n tail_on tail_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak against mon_p, so that tail_on rises early, as mirror_out falls
+XMon_p tail_on tail_off vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ lifts the 0.9 pF of ccomp in 1 ns
 
 * mirror the bias current, 34 to 1
-XMref ibias ibias vdd vdd sg13_lv_pmos w=12u l=0.3u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ 100 uA at 0.65 V gate drive at the slow corner, leaving 0.45 V across mtail
-XCgate ibias vdd cap_cmim w=51.64u l=51.64u $ 4 pF holds the mirror gate when the tail switch closes
-* Give back the charge that mtail's channel takes from the gate as it leaves triode, else the
-* tail overshoots by 15% for 20 ns and the pair sees 1.55 V at the fast corner.
-XCcomp tail_on ibias cap_cmim w=8.16u l=8.16u $ 100 fF times vdd against about 120 fC
-XMtail mirror_out ibias vdd vdd sg13_lv_pmos w=408u l=0.3u ng=102 as=78.72p ad=77.52p ps=455.36u pd=446.76u $ 34 x mref, 3.2 to 3.5 mA, 120 um2 of gate for low flicker noise
+XMref ibias ibias vdd vdd sg13_lv_pmos w=36u l=0.9u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u $ mtail's density, 100 uA at 0.62 V gate drive at the slow corner
+
+* filter the mirror gate
+* The bias block and mref put about 1e-18 A^2/Hz on the tail at 1 MHz, which the oscillator turns into
+* -82 dBc/Hz through its 100 MHz/mA pushing. The gate filter takes that below -120 dBc/Hz.
+XRgate ibias gate vss rhigh w=0.5u l=186u $ 0.6 Mohm, pole at 7 kHz with 40 pF, so its own noise is -118 to -120 dBc/Hz at 1 MHz
+XCgate1 gate vdd cap_cmim w=70.7u l=70.7u $ 4 x 7.5 pF and mtail's 9 pF, cap_cmim because a MOS cap this size would leak 16 to 31 nA through rgate
+XCgate2 gate vdd cap_cmim w=70.7u l=70.7u
+XCgate3 gate vdd cap_cmim w=70.7u l=70.7u
+XCgate4 gate vdd cap_cmim w=70.7u l=70.7u
+* Short rgate while the tail is off, so that the gate settles within 4 us of the bias start and not
+* with the filter's 24 us time constant. The switch opens just before the tail switch closes.
+XMbypass ibias tail_off gate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.6 V of gate drive at the slow corner
+* Give back the charge that mtail's channel takes from the gate as it leaves triode. With rgate
+* open, the step would stay on the gate for tens of microseconds.
+XCcomp tail_on gate cap_cmim w=24.5u l=24.5u $ 0.9 pF times vdd against about 1.1 pC
+XMtail mirror_out gate vdd vdd sg13_lv_pmos w=1224u l=0.9u ng=306 as=233.76p ad=232.56p ps=1348.88u pd=1340.28u $ 3.2 to 3.5 mA, 1100 um2 of gate for a quarter of the 1 MHz noise of 408u/0.3u
 XMswitch tail tail_off mirror_out vdd sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u $ only 0.7 V of gate drive, so wide enough to drop 0.1 V
-XCtail tail vss cap_cmim w=51.64u l=51.64u $ 4 pF shorts the mirror noise at 2f0 and resonates with the filter coil at 3.2 GHz
+XCtail tail vss cap_cmim w=51.64u l=51.64u $ 4 pF shorts the mirror noise at 2f0 and resonates with the filter coil at 2.5 GHz
 
 * cross-couple the pair
 XMpair_p outp outn cs cs sg13_lv_pmos w=184u l=0.13u ng=46 as=36.16p ad=34.96p ps=210.08u pd=201.48u $ 1.7 mA at gm/ID 10.5 gives gm 17 mS, (gm Rp)^2 = 4.2 at the slow corner
 XMpair_n outn outp cs cs sg13_lv_pmos w=184u l=0.13u ng=46 as=36.16p ad=34.96p ps=210.08u pd=201.48u $ as pair_p
-XCcs cs vss cap_cmim w=10u l=10u $ sets the common source with 0.6 nH near 2f0, where the tank swing peaks
+XCcs cs vss cap_cmim w=10u l=10u $ with the pair, tunes the 1.04 nH filter coil to 2f0
 XCfix outp outn cap_cmim w=3.06u l=3.06u $ 28 fF a side centres the range at 4.67 to 5.61 GHz
 
 * tune with vint
@@ -44,7 +55,7 @@ XMvp_p vprop vp_p vprop vss sg13_lv_nmos w=36u l=0.25u ng=36 rfmode=1 as=7.14p a
 XMvp_n vprop vp_n vprop vss sg13_lv_nmos w=36u l=0.25u ng=36 rfmode=1 as=7.14p ad=6.84p ps=52.28u pd=49.68u
 XRvp_p vp_p vvar vss rppd w=0.5u l=19u
 XRvp_n vp_n vvar vss rppd w=0.5u l=19u
-XCvvar vvar vss cap_cmim w=25.82u l=25.82u $ 1 pF, because the bias behind vvar is a high-impedance divider
+XCvvar vvar vss cap_cmim w=89.4u l=89.4u $ 12 pF with the bias block's 4.1 pF takes the vvar divider's noise from -110 to -117 dBc/Hz at 1 MHz, and vvar still settles to 0.1 mV in 7.7 us of the bias start
 
 * bias the off switches at vdd/2
 * An off switch node swings 0.5 V with the tank. At vdd/2 its junctions stay reverse-biased

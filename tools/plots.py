@@ -10,6 +10,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from nitka import model  # noqa: E402
+
 
 def newest(top, pattern):
     found = sorted(Path(top).glob(pattern), key=lambda path: path.stat().st_mtime)
@@ -48,19 +50,36 @@ def tuning(source, target):
 
 
 def lock(source, target):
-    print(f"lock transient from {source}")
-    table = rows(source)
-    time = [float(row["time_ns"]) for row in table]
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    upper.plot(time, [float(row["error_ps"]) for row in table], marker=".", lw=1)
+    source = Path(source)
+    print(f"settling run from {source}")
+    settle = rows(source)
+    transistor = rows(source.parent / "transistor.csv")
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 7), dpi=100)
+
+    # settling run over its whole length
+    time = [float(row["time_ns"]) for row in settle]
+    upper.plot(time, [float(row["error_ps"]) for row in settle], lw=1)
     upper.axhspan(-25, 25, color="0.9", zorder=0)
-    upper.set_ylabel("fb - ref at the PFD (ps)")
-    upper.set_title("Closed loop on transistors, tt, schematic")
-    lower.plot(time, [float(row["vprop_v"]) for row in table], label="vprop")
-    lower.plot(time, [float(row["vint_v"]) for row in table], label="vint")
+    upper.set_ylabel("fb - ref (ps)")
+    upper.set_title("Settling run: PFD, pumps, filter and bias on transistors,\n"
+                    "behavioural oscillator and divider, tt, schematic", fontsize=9)
+
+    # transistor run against the model
+    time = [float(row["time_ns"]) for row in transistor]
+    middle.plot(time, [float(row["error_ps"]) for row in transistor], marker=".", lw=1, label="transistors")
+    if all(row["model_ps"] for row in transistor):
+        middle.plot(time, [float(row["model_ps"]) for row in transistor], lw=1, label="loop model")
+    middle.set_ylabel("fb - ref (ps)")
+    middle.set_title("Transistor run: every block on transistors, tt, schematic", fontsize=9)
+    middle.legend(fontsize=8)
+
+    # control voltages of the settling run
+    time = [float(row["time_ns"]) for row in settle]
+    lower.plot(time, [float(row["vprop_v"]) for row in settle], label="vprop")
+    lower.plot(time, [float(row["vint_v"]) for row in settle], label="vint")
     lower.set_xlabel("time (ns)")
-    lower.set_ylabel("control voltage (V)")
-    lower.legend()
+    lower.set_ylabel("settling run (V)")
+    lower.legend(fontsize=8)
     save(figure, "loop", target)
 
 
@@ -68,6 +87,9 @@ def main(top, out):
     out = Path(out)
     tuning(newest(top, "*/spec/vco/tt/tuning.csv"), out / "tuning.png")
     lock(newest(top, "*/spec/loop/tt/lock.csv"), out / "lock.png")
+    phase_noise = newest(top, "*/spec/model/tt/params.json").parent
+    print(f"phase noise by source from {phase_noise}")
+    model.plot_run(phase_noise, out / "phase_noise.png")
 
 
 if __name__ == "__main__":

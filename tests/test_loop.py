@@ -1,0 +1,246 @@
+"""Measurements of the loop bench"""
+
+import importlib.util
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from nitka.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
+
+RUSAGE = """No. of Data Rows : 27663
+Transient iterations = 103742
+
+Transient timepoints = 27663
+
+Total analysis time (seconds) = 512.25
+
+Total elapsed time (seconds) = 514.801
+"""
+
+
+def tank(frequency, stop, step=1e-12):
+    time = np.arange(0, stop, step)
+    return time, np.sin(2 * np.pi * frequency * time)
+
+
+class WindowFrequency(unittest.TestCase):
+    def test_known_frequency(self):
+        print("window frequency of a 5 GHz tank")
+        time, wave = tank(5e9, 10e-9)
+        self.assertAlmostEqual(loop.window_frequency(time, wave, 1e-9, 9e-9) / 5e9, 1, places=4)
+
+    def test_only_the_window_counts(self):
+        time = np.arange(0, 10e-9, 1e-12)
+        wave = np.where(time < 5e-9, np.sin(2 * np.pi * 5e9 * time), np.sin(2 * np.pi * 2.5e9 * time))
+        self.assertAlmostEqual(loop.window_frequency(time, wave, 5.5e-9, 9.9e-9) / 2.5e9, 1, places=3)
+
+    def test_empty_window_fails(self):
+        time, wave = tank(5e9, 2e-9)
+        with self.assertRaises(MeasureError):
+            loop.window_frequency(time, wave, 1.9e-9, 2e-9)
+
+
+class Counts(unittest.TestCase):
+    def setUp(self):
+        self.time, self.wave = tank(5e9, 30e-9)
+
+    def test_whole_periods(self):
+        print("tank cycles between fb edges")
+        fb = 1.1e-9 + 5e-9 * np.arange(5)
+        self.assertEqual(list(loop.tank_counts(self.time, self.wave, fb)), [25, 25, 25, 25])
+
+    def test_slipped_edge(self):
+        fb = 1.1e-9 + 5e-9 * np.arange(5)
+        fb[2] += 0.2e-9
+        self.assertEqual(list(loop.tank_counts(self.time, self.wave, fb)), [25, 26, 24, 25])
+
+    def test_trace_must_cover_the_edges(self):
+        with self.assertRaises(MeasureError):
+            loop.tank_counts(self.time, self.wave, [1e-9, 40e-9])
+        with self.assertRaises(MeasureError):
+            loop.tank_counts(self.time, self.wave, [1e-9])
+
+    def test_worst_count_in_both_orders(self):
+        self.assertEqual(loop.worst_count([25, 27, 24]), 27)
+        self.assertEqual(loop.worst_count([24, 25, 27]), 27)
+        self.assertEqual(loop.worst_count([25, 23, 26]), 23)
+        self.assertEqual(loop.worst_count([26, 25, 23]), 23)
+        self.assertEqual(loop.worst_count([25, 25]), 25)
+
+    def test_no_count_fails(self):
+        with self.assertRaises(MeasureError):
+            loop.worst_count([])
+
+
+class CorrectionSign(unittest.TestCase):
+    def test_signs(self):
+        print("sign of the correction")
+        self.assertEqual(loop.correction_sign(60e-12, 2e6), 1)
+        self.assertEqual(loop.correction_sign(60e-12, -2e6), -1)
+        self.assertEqual(loop.correction_sign(-60e-12, -2e6), 1)
+        self.assertEqual(loop.correction_sign(-60e-12, 2e6), -1)
+
+    def test_no_change_is_wrong(self):
+        self.assertEqual(loop.correction_sign(60e-12, 0.0), -1)
+
+    def test_garbled_fails(self):
+        for error, change in ((0.0, 1e6), (np.nan, 1e6), (60e-12, np.inf)):
+            with self.assertRaises(MeasureError):
+                loop.correction_sign(error, change)
+
+
+class Drift(unittest.TestCase):
+    def test_ramp(self):
+        print("drift of the last 20 cycles")
+        errors = np.concatenate((np.full(50, 30e-12), 1e-12 + 0.5e-12 * np.arange(20)))
+        self.assertAlmostEqual(loop.drift(errors) * 1e12, 9.5, places=6)
+        self.assertAlmostEqual(loop.drift(-errors) * 1e12, -9.5, places=6)
+
+    def test_flat_with_ripple(self):
+        errors = 2e-12 + 0.3e-12 * (-1) ** np.arange(40)
+        self.assertLess(abs(loop.drift(errors)), 0.1e-12)
+
+    def test_short_or_garbled_fails(self):
+        with self.assertRaises(MeasureError):
+            loop.drift(np.zeros(19))
+        errors = np.zeros(30)
+        errors[-3] = np.nan
+        with self.assertRaises(MeasureError):
+            loop.drift(errors)
+
+
+class TailFit(unittest.TestCase):
+    def test_known_time_constant(self):
+        print("tail fit of a 300 ns decay")
+        times = 500e-9 + 5e-9 * np.arange(200)
+        for tau in (300e-9, 150e-9):
+            values = -2e-12 - 6e-12 * np.exp(-(times - times[0]) / tau)
+            fitted, final, amplitude = loop.tail_fit(times, values)
+            self.assertAlmostEqual(fitted / tau, 1, places=3)
+            self.assertAlmostEqual(final * 1e12, -2, places=3)
+            self.assertAlmostEqual(amplitude * 1e12, -6, places=3)
+
+    def test_tail_longer_than_the_run_fails(self):
+        times = 5e-9 * np.arange(200)
+        with self.assertRaises(MeasureError):
+            loop.tail_fit(times, -28e-12 + 2e-12 * np.exp(-times / 10e-6))
+
+    def test_flat_tail_fails(self):
+        times = 5e-9 * np.arange(100)
+        with self.assertRaises(MeasureError):
+            loop.tail_fit(times, np.full(100, 3e-12))
+
+    def test_garbled_fails(self):
+        times = 5e-9 * np.arange(100)
+        values = np.exp(-times / 300e-9)
+        values[10] = np.nan
+        with self.assertRaises(MeasureError):
+            loop.tail_fit(times, values)
+        with self.assertRaises(MeasureError):
+            loop.tail_fit(times[:5], values[:5])
+        with self.assertRaises(MeasureError):
+            loop.tail_fit(times[::-1], values)
+
+
+class Halving(unittest.TestCase):
+    def test_known_halving(self):
+        print("halving time of a step")
+        times = 10e-9 + 5e-9 * np.arange(40)
+        errors = 60e-12 * np.exp(-(times - times[0]) / 72.13e-9)
+        self.assertAlmostEqual(loop.halving_time(times, errors) * 1e9, 50.0, delta=0.5)
+        self.assertAlmostEqual(loop.halving_time(times, -errors) * 1e9, 50.0, delta=0.5)
+
+    def test_no_halving_fails(self):
+        times = 5e-9 * np.arange(10)
+        with self.assertRaises(MeasureError):
+            loop.halving_time(times, np.full(10, 60e-12))
+        with self.assertRaises(MeasureError):
+            loop.halving_time(times, np.zeros(10))
+
+
+class Agreement(unittest.TestCase):
+    def test_largest_gap(self):
+        print("agreement of two step responses")
+        self.assertAlmostEqual(loop.agreement([60, 30, 15, 5], [60, 36, 15, 4]), 0.1)
+        self.assertAlmostEqual(loop.agreement([60, 30, 15, 5], [60, 31, 15, -7]), 0.2)
+        self.assertAlmostEqual(loop.agreement([60, 30, 15, 5], [60, 18, 15, 4]), 0.2)
+        self.assertAlmostEqual(loop.agreement([-60, -30], [-60, -36]), 0.1)
+
+    def test_garbled_fails(self):
+        for measured, modelled in (([60, 30], [60, 30, 15]), ([0, 30], [0, 30]), ([60], [60]),
+                                   ([60, np.nan], [60, 30])):
+            with self.assertRaises(MeasureError):
+                loop.agreement(measured, modelled)
+
+
+class Log(unittest.TestCase):
+    def test_counts(self):
+        print("iterations and CPU time from the log")
+        self.assertEqual(loop.iterations(RUSAGE), 103742)
+        self.assertAlmostEqual(loop.analysis_seconds(RUSAGE), 512.25)
+
+    def test_missing_or_garbled_fails(self):
+        for log in ("", RUSAGE + RUSAGE, RUSAGE.replace("103742", "1037x2"),
+                    "Transient timepoints = 27663\n"):
+            with self.assertRaises(MeasureError):
+                loop.iterations(log)
+        for log in ("", RUSAGE + RUSAGE, RUSAGE.replace("512.25", "5l2.25")):
+            with self.assertRaises(MeasureError):
+                loop.analysis_seconds(log)
+
+
+class Edges(unittest.TestCase):
+    def test_step_ahead_of_fb(self):
+        print("ref edges placed ahead of fb")
+        time = np.arange(0, 20e-9, 1e-12)
+        fb = np.where((time % 5e-9 > 1.2e-9) & (time % 5e-9 < 1.6e-9), 1.2, 0.0)
+        edges = loop.compared_edges(time, fb, 1.2, 9.0e-9, 3)
+        self.assertAlmostEqual(edges[0] * 1e9, 11.2 - 0.06, places=2)
+        self.assertAlmostEqual((edges[2] - edges[0]) * 1e9, 10.0, places=6)
+        scaled = loop.compared_edges(time, fb, 1.2, 9.0e-9, 3, scale=1.001)
+        self.assertAlmostEqual((scaled[0] - edges[0]) * 1e12, 11.2, places=1)
+
+    def test_no_fb_fails(self):
+        time = np.arange(0, 20e-9, 1e-12)
+        with self.assertRaises(MeasureError):
+            loop.compared_edges(time, np.zeros_like(time), 1.2, 9e-9, 3)
+
+
+class TuningFit(unittest.TestCase):
+    def test_known_parabola(self):
+        print("vint and Kvi from a fitted tuning curve")
+        fit = (0.6, -200e6, 160e6, 5.0e9)
+        vint, slope = loop.solve_fit(fit, 5.0e9 + 160e6 * 0.02 - 200e6 * 0.02 ** 2)
+        self.assertAlmostEqual(vint, 0.62, places=6)
+        self.assertAlmostEqual(slope / 1e6, 152.0, places=3)
+        vint, slope = loop.solve_fit(fit, 5.0e9 - 160e6 * 0.02 - 200e6 * 0.02 ** 2)
+        self.assertAlmostEqual(vint, 0.58, places=6)
+        self.assertAlmostEqual(slope / 1e6, 168.0, places=3)
+
+    def test_out_of_reach_fails(self):
+        fit = (0.6, -200e6, 160e6, 5.0e9)
+        with self.assertRaises(MeasureError):
+            loop.solve_fit(fit, 5.1e9)
+        with self.assertRaises(MeasureError):
+            loop.solve_fit((0.8, 0.0, 160e6, 5.0e9), 5.0e9 + 160e6 * 0.1)
+
+
+class Driver(unittest.TestCase):
+    def test_copied_from_the_divider(self):
+        print("fb driver copied from the divider")
+        lines = loop.fb_driver().splitlines()
+        self.assertGreaterEqual(len(lines), 4)
+        self.assertEqual(len(lines) % 2, 0)
+        self.assertTrue(all(line.split()[3] in ("vdd", "0") for line in lines))
+        self.assertEqual(lines[0].split()[2], "mark")
+        self.assertEqual(lines[-1].split()[1], "fb")
+
+
+if __name__ == "__main__":
+    unittest.main()

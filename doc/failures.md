@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while the blocks were designed, with its cause and the fix that was taken. They
-come from the block benches at the corners named (tt, slow, fast) on the schematic.
+Each entry is a failure met while the blocks, the benches, the model and the logic were designed, with its
+cause and the fix that was taken. They come from the benches at the corners named (tt, slow, fast), on the
+schematic, and the logic's from the logic bench in Icarus.
 
 ## Oscillator and buffers
 
@@ -20,6 +21,24 @@ come from the block benches at the corners named (tt, slow, fast) on the schemat
 | False 1.7 V peak in the start-up bench | an initial condition rang the tank before enable | 0.05 fC kick every nanosecond instead |
 | Oscillator moved 107 to 119 MHz from -40 to 125 C at fixed band and vint | the constant-gm ivco rises 1.9 times over temperature and the frequency follows the tank amplitude | 55 uA of ivco from a flat V/R loop and 45 uA from the core, vvar falling 0.64 mV/K from an rppd and rhigh divider |
 | Phase noise from vvar about -103 dBc/Hz at 1 MHz (estimate) | the divider's thermal noise reaches both varactor pairs with only 1 pF of decoupling | 4.1 pF on vvar, about -110 dBc/Hz |
+
+## Oscillator noise
+
+| failure | cause | fix |
+|---|---|---|
+| The tail filter did not rise at 2f0 | its small-signal resonance at the pair's balanced point (12 GHz with 0.6 nH) is not where the running oscillator's 2f0 swing at cs peaks | coil swept in the running oscillator, 1.04 nH, resonant at 10.06 to 10.18 GHz over the corners |
+| The tail kicks read -0.47 mrad/fC against -0.60 from a steady current | the phase keeps moving for several nanoseconds after a kick, as the swing recovers, and a fixed read window missed that | each cycle's phase is fitted to a step and a decay at every kick |
+| A kicked run showed 0.3 mrad of phase scatter against its reference | the reference had none of the kicks' PWL breakpoints, so its time steps differed | the reference carries the same kick sources at zero charge |
+| The kicks' means moved 15% with the schedule, and the coils' and pair's low-frequency parts by several dB | one decay does not describe every slow mode | each sensitivity's mean is taken from steady currents into cs and outp, its shape from the kicks |
+| Noise components with spaces in their names broke the raw-file reader | ngspice names r3_cmc components such as "nr1_body 1/f noise" | variable lines are split at tabs |
+| A device's integrated noise repeated one component | ngspice's integrated noise plot is wrong for OSDI devices | the spectral plot is used, and the estimate fails unless the devices add up to the output within 2% |
+| The phase-noise estimate gave -82 dBc/Hz at 1 MHz against the row's -105 | the oscillator moves about -100 MHz per mA of tail current, and the bias block's and mref's noise reached the tail through the 34:1 mirror, filtered only above 10 MHz by the 4 pF gate capacitor | a 0.6 Mohm rhigh and 30 pF of cap_cmim on mtail's gate put a pole near 7 kHz, bypassed while en is low so that the gate settles during BIAS |
+| With the gate filtered the estimate stayed near -105.6 dBc/Hz at tt | mtail's own flicker noise is not filtered by the gate | mtail 1224u/0.9u and mref 36u/0.9u, same 34:1 ratio |
+| A MOS capacitor on the filtered gate would move the tail by 7 to 14% | its gate leakage, 0.55 to 1 nA per pF, flows through the series resistor | cap_cmim for the 30 pF |
+| A series resistor above about 1 Mohm shifts the gate by several mV | mtail's own gate leakage (2.6 nA at tt, 3.8 nA at fast) flows through it | 0.6 Mohm, which shifts it 0.6 to 1.9 mV, about 1% of tail current |
+| The filtered gate dipped 21 mV for 4 ns at turn-on | the tail_on inverter, sized for 100 fF, lifted the 0.9 pF charge-return capacitor after mtail's channel had taken its charge | mon_p 16u and mon_n 2u, for a 10 to 12 mV dip of about 1 ns |
+| The tail sensitivity's rms read 1.69 mrad/fC from eight kicks that all lay between -0.52 and -0.71 | the even node's kicks fell half a cycle apart, so they folded into four near pairs, and the fit put harmonics up to 6 through them | the even nodes' kicks are spread over half a cycle in the two halves in turn, and the fit order is capped by the distinct folded phases |
+| The vvar divider's noise, -110 dBc/Hz at 1 MHz, led once the mirror was filtered | 38 kohm behind vvar with 5.1 pF | 12 pF on vvar in the oscillator: -117 dBc/Hz, and vvar settles to 0.1 mV in 7.7 us at slow |
 
 ## Bias
 
@@ -62,6 +81,12 @@ come from the block benches at the corners named (tt, slow, fast) on the schemat
 | Wide single-finger mirrors copied up to 2.6 times their ratio | kit current per um depends on finger width | every mirror uses one finger width of at most 15 um |
 | The first compared ref edge found the PFD already running, about 5 ns before the first fb edge | en was retimed on one falling edge of ref, the same edge on which the divider arms | en retimed on the second falling edge, and cleared at once when low |
 | A block's first line read as a current source | a bare title line in a subcircuit file is parsed as an element when the file is included | every block file starts with a comment line |
+| The static phase error at the end of a pulse ran to -24 ps at slow without mismatch | the PFD's pass gates (PMOS 1.75 um) let up and dn fall 10 to 18 ps after upb and dnb rose, and the integral pump turned that into charge | pass-gate PMOS 2.7 um: within 7 ps at every corner without mismatch |
+| Static phase error of 43.5, 63.1 and 32.9 ps in the worst of 10 samples at tt, slow and fast | the pass-gate timing above, and the kit flops' mismatch in the PFD, whose ref and fb paths differ by sigma 13, 19 and 10 ps against 3 ps in the budget | the pass gates (25.4, 41.4 and 18.3 ps in scratch runs); the flops' mismatch is open |
+| The pump bench lost its operating point in two samples | an .ic on vint's 50 pF, with gmin stepping failing, and KLU, with which source stepping fails | vint set by a source through 100 kohm, source stepping first, and the default solver |
+| The pump bench measured at vint 0.225 and 0.299 V where it set 0.35 and 0.85 V | vint was set through 1 Gohm, and the idle integral pump pulls its output by up to 2.5 nA | 100 kohm, and each run fails if vint sits more than 2 mV from its setting |
+| The pump bench took 161 CPU-s a sample | each run spent 3 s parsing and 4 to 6 s in gmin stepping, and ran 5 cycles at reltol 1e-4 | one run for both vints, source stepping, reltol 1e-3, 3 cycles a vint: 32 to 59 s |
+| A DC sweep of the pump codes did not converge or took 72 s | 32 operating points from scratch | code 0, each bit and code 15 simulated, the rest summed from the bits and checked at code 15 |
 
 ## Core-clock path
 
@@ -84,3 +109,22 @@ come from the block benches at the corners named (tt, slow, fast) on the schemat
 | At tt the error passed through zero and held -60 to -75 ps for 300 ns | the preset was found at vprop = vdd/2, but vprop rests at 0.577 V in the loop, and the whole deck's loads moved the tank a further 6 MHz; the proportional path held that offset with a phase error that the integral path removes with its 300 ns time constant | the preset is searched at vprop = vcm, then vint is trimmed in the whole deck with the pumps off |
 | At tt the error settled towards -31 ps | the divider's output rose in 90 ps (20 to 80%), three times slower than ref, so the PFD's fb path ran 32 ps behind its ref path (464 against 432 ps to dnb and upb) | a two-inverter driver on the divider output |
 | The closed run at slow stopped with a time step of 5e-24 s, twice | ngspice cut the step to nothing at a breakpoint of the ref source; rounding the breakpoints to 1 ps did not help | breakpoints within 0.1 ps of a time point are dropped (minbreak), which gear integration would also have cured |
+| The transistor loop's step halved in about 50 ns at tt, where Kvp Ip Rp / N gives 38 ns | the tank's start pulls vprop up about 26 mV, which decays through Rp in about 10 ns; the trim took the pull into its frequency and the closed run started vprop at vcm, so the pull's decay acted against the correction | the open run measures the pull and the closed run starts vprop that much below vcm, with the trim referred to vprop = vcm (halving 38.1 ns at tt) |
+| The model's proportional gain was 19% high | it took CPP's held current (102 uA), where a 0.41 ns pulse delivers 85 uA per second of width | the model takes each pump's charge per second of phase error, measured through the PFD, and every capacitance measured on vprop (0.354 pF, 0.19 pF of it the oscillator's) |
+| The model peaked by 1.7 dB at fast | CPP delivers 0.83 to 0.87 of its held current per second of error at tt and slow, so the loop's damping fell short, and calibration scales both pumps together | Rp raised from 30 to 36 kohm: 1.35 dB at fast |
+| Kvp read 204 MHz/V at tt, where it is 153 | one ramp of vprop compared frequencies 15 ns apart, and the oscillator was still settling | Kvp from separate runs at vcm +- 50 mV, each from its own operating point |
+| The transistor run started 12 ps off its 60 ps step | moving vint to the lock point changes the tank's frequency from time 0, which moves the first fb edge | the compared ref edges are scaled by the open run's mean frequency over the target |
+| At slow the trim left the transistor run 3.0 MHz low | a straight line through the local Kvi (54 MHz/V at 0.74 V) moved vint 77 mV where the band is steeper | a parabola through three points, refitted about the new point when it moves more than 30 mV |
+| The closed loop settled at -28 ps at slow (-16 ps at tt), 3 ps past row lock | the divider's fb edge (60 ps at slow, 20 to 80%) was twice as slow as ref's 30 ps, and the PFD's input gates switch about 0.6 ps later for each ps of edge, so its fb path ran 18 ps behind its ref path | a four-stage tapered fb driver (33 ps at slow): the settling run at slow then ends at 13.2 ps |
+| The settling run cost 735 to 1184 CPU-s, over the 8 CPU-minutes planned | about 200 time points a reference cycle, nearly all at the ref and fb edges of the transistor PFD and pumps | not fixed; it runs beside the transistor run and sets the bench's wall time |
+| The model bench stopped at tt with Rp slipped ("only 994 fb edges in 1000 cycles") | the relock treated a slipped cycle as an error of the bench | a relock that slips or never comes within 10 ps raises its own error, and the bench prints the run's length (5 us) as relock_us |
+
+## Logic
+
+| failure | cause | fix |
+|---|---|---|
+| With standby_req held from reset, clk_valid was high for one 10 ns cycle before STANDBY | the core-clock enable was set from the next state alone | on entering LOCKED the enable rises only when no standby request is pending |
+| The write-of-N case found out_en's rise at the first lock | the bench looked for rises from the cycle of lock itself | it looks from the START that the write caused |
+| vco_en's fall in standby was checked too early | the bench checked before it had read the next cycle | it waits two cycles |
+| A read of ERRORS saw its own clear | prdata was sampled after the edge that ends the APB access | prdata is sampled 1 ns after penable rises |
+| The slipping-loop case dropped lock in a transient and misread the slip rate (-22 MHz against -6 MHz) | a 5 MHz step of drift put the loop beyond its reach at once, and the plant's sampled frequency is not the divider's edge rate | drift fast, then 0.5 MHz a window, and count divider edges per window |

@@ -381,9 +381,12 @@ def pump_runs(folder, vdd, vints, offsets, warm=1, icp=NOMINAL_ICP, name=None):
             if path.is_file():
                 continue
             print(f"  running vint {vints[index]:.3f} V again with gmin stepping", flush=True)
+            # Run it in a folder of its own, because its single vint writes pump_0.txt, which may
+            # already hold the first vint's good waveform.
             again = pump_deck(vdd, [vints[index]], ref_edges, fb_edges, stop + EDGE, icp)
-            spice.run(again.replace(" gminsteps=0", ""), folder, f"{name}_again")
-            Path(folder, "pump_0.txt").replace(path)
+            retry = Path(folder) / f"{name}_again_{index}"
+            spice.run(again.replace(" gminsteps=0", ""), retry, name)
+            Path(retry, "pump_0.txt").replace(path)
     results = []
     for path, vint in zip(paths, vints):
         figures = cycle_figures(path, vdd, cycles, rises, warm, f"{name} at {vint:.3f} V")

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""CPU time of each bench"""
+"""Minutes of each bench"""
 
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-# Each bench run is one single-threaded process on a core of its own, so the time from its command file to
-# the end of its log is its CPU time, to within the tool's own start-up.
+# The time from a run's command file to the end of its log is its wall time. A run of one single-threaded
+# simulation spends about that in CPU; the loop bench runs two simulations at once, so it spends more.
 
 
 def runs(spec):
@@ -27,7 +27,7 @@ def main(folders):
             counts[bench] += 1
         if not totals:
             raise SystemExit(f"no bench runs under {folder}")
-        print(f"CPU-minutes by bench, {folder.name}:")
+        print(f"wall minutes by bench run, summed, {folder.name}:")
         for bench in sorted(totals):
             print(f"  {bench:10s} {totals[bench] / 60:7.1f} in {counts[bench]} runs")
         print(f"  {'all':10s} {sum(totals.values()) / 60:7.1f}")

@@ -18,53 +18,103 @@ ref 200M --+-----------------> PFD --up/dn--+--> CPP --> vprop -- Rp||Cp to vcm 
            |               DIV (4 x 2/3) <-- BUFD <---------- VCO (LC, 2f0 filter, 5-bit bank)
            |                    |                                  |
            |                  DIV2 --> fb100 -+                   BUFO --> OUTDIV /2 (CML) --> OUTDRV --> spine 0.5 pF
-           +----------> DIV2 --> clk100 ------+--> CTRL (100 MHz logic, not built yet)
+           +----------> DIV2 --> clk100 ------+--> CTRL (SystemVerilog, 100 MHz)
 BIAS: constant-gm core with start-up, V/R pump reference, vcm, preset levels and varactor bias
 ```
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet. Each was simulated by
-`signoff sim signoff/nitka.toml BENCH --corner CORNER`, which runs the bench exactly as `signoff run` does,
-and `.ci/run` on a clean clone of the same code gave the same figures (CPU times aside). The corners are tt
-(1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C). Figures that miss their limit are marked, and stand in `signoff/pending` with the reason.
+Every analog figure below comes from the schematic, since no block is drawn yet, and every figure comes from
+one run of `.ci/run` on a clean clone of commit 5f7696e, whose circuits, benches and model this page
+describes (`signoff run signoff/nitka.toml` inside it). The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C). The
+source says what made each figure: the transistors of the schematic, the loop model fitted to the blocks of
+the same corner in the same run, or CTRL's RTL in Icarus. Figures that miss their limit are marked, and stand
+in `signoff/pending` with the reason and the attempts made.
 
-| row | limit | tt | slow | fast | bench |
+| row | limit | tt | slow | fast | bench, source |
 |---|---|---|---|---|---|
-| band_low | ≤ 5.0 GHz | 4.666 | 4.652 | 4.652 | vco |
-| band_high | ≥ 5.2 GHz | 5.612 | 5.735 | 5.469 | vco |
-| band_overlap | ≥ 20 % | 66.3 | 61.2 | 67.0 | vco |
-| divider (miscounts at 5.72 GHz) | 0 | 0 | 8, missed | 0 | div |
-| duty | ≤ 3 % | 0.09 | 0.28 | 0.37 | out |
-| edge | ≤ 60 ps | 37.4 | 56.6 | 25.4 | out |
-| bias_startup | ≤ 5 µs | 0.82 | 0.92 | 0.75 | bias |
-| lock_start | ≥ 50 ps | 58.8 | 58.9 | 58.7 | loop |
-| lock_tt (tt), lock | ≤ 25 ps | 6.7 | 27.0, missed | 8.1 | loop |
-| power | ≤ 36 mW at tt | 14.3 | 12.6 | 16.4 | loop |
-| loop_cpu (own row) | ≤ 1800 s | 1587 | 1372 | 1718 | loop |
-| drift_low (own row) | ≥ 0.35 V | 0.511 | 0.453 | 0.491 | drift |
-| drift_high (own row) | ≤ 0.85 V | 0.856, missed | 0.724 | 0.775 | drift |
-| core_clock_runts (own row) | 0 | 0 | 0 | 0 | out |
+| band_low | ≤ 5.0 GHz | 4.647 | 4.641 | 4.633 | vco, transistors |
+| band_high | ≥ 5.2 GHz | 5.592 | 5.738 | 5.435 | vco, transistors |
+| band_overlap | ≥ 20 % | 61.4 | 50.8 | 68.8 | vco, transistors |
+| bandwidth_low, bandwidth_high | 3 to 5 MHz | 3.82 to 4.03 | 4.18 to 4.18 | 3.82 to 3.86 | model, model fitted to the blocks |
+| peaking | ≤ 1.5 dB | 1.13 | 0.97 | 1.35 | model, model fitted to the blocks |
+| vco_phase_noise | ≤ -105 dBc/Hz | -106.9 | -107.5 | -108.3 | model, estimate from kicks and .noise |
+| jitter | ≤ 1.5 ps rms | 1.04 | 1.38 | 0.76 | model, estimate from block noise |
+| relock (at 125 °C) | ≤ 1.5 µs | 0.84 | 1.20 | 0.74 | model, model fitted to the blocks |
+| coldstart | ≤ 200 µs | 170.3 | 172.8 | 172.8 | model, RTL against the model |
+| static_phase_error (worst of 10 samples) | ≤ 25 ps | 25.4, missed | 41.4, missed | 18.3 | pump, transistors |
+| spur (worst of 10 samples) | ≤ -42 dBc (stretch -45) | -62.0 | -59.5 | -61.5 | pump, transistors |
+| divider (miscounts at 5.72 GHz) | 0 | 0 | 8, missed | 0 | div, transistors |
+| duty | ≤ 3 % | 0.09 | 0.28 | 0.37 | out, transistors |
+| edge | ≤ 60 ps | 37.4 | 56.6 | 25.4 | out, transistors |
+| bias_startup | ≤ 5 µs | 0.82 | 0.92 | 0.75 | bias, transistors |
+| lock_start | ≥ 50 ps | 59.4 | 57.8 | 58.2 | loop, settling run |
+| lock_tt (tt), lock | ≤ 25 ps | 6.1 | 2.1 | 10.1 | loop, settling run |
+| agreement | ≤ 20 % | 14.3 | 7.3 | 19.4 | loop, transistor run and model |
+| power | ≤ 36 mW at tt | 14.4 | 12.6 | 16.4 | loop, transistor run |
+| wake_agreement | ≤ 20 % at tt | not built | | | wake |
+| logic_bench, logic_cases | 0 failures, ≥ 8 cases | 0 of 19 | | | logic, RTL against the model |
+| reset_unknowns, reset_checked | 0 unknown, ≥ 20 checked | 0 of 30 | | | reset, RTL |
+| setup, hold, route_violations, derate | | not built | | | flow |
+| drift_low (own row) | ≥ 0.35 V | 0.460 | 0.426 | 0.480 | drift, transistors |
+| drift_high (own row) | ≤ 0.85 V | 0.762 | 1.14, missed | 0.774 | drift, transistors |
+| core_clock_runts (own row) | 0 of ≥ 60 | 0 of 74 | 0 of 74 | 0 of 74 | out, transistors |
+| reset_values (own row) | 0 | 0 | | | reset, RTL |
+| loop_count (own row) | 25 | 25 | 25 | 25 | loop, transistor run |
+| loop_sign (own row) | 1 | 1 | 1 | 1 | loop, transistor run |
+| loop_tau (own row) | ≤ 10 % | 25.9, missed | 36.7, missed | 18.8, missed | loop, settling run and model |
+| loop_iterations (own row) | ≤ 133000 | 110416 | 93820 | 121420 | loop, transistor run |
 
-Other figures of the same runs:
+Other figures of the same run:
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| band for 5.0 GHz, vint there | 19, 0.652 V | 20, 0.603 V | 16, 0.564 V | vco |
-| Kvi, Kvp at that band (MHz/V) | 161, 151 | 156, 161 | 151, 131 | vco |
-| largest drift at fixed band and vint between -40, 27 and 125 °C (MHz) | 18.7 | 20.1 | 17.8 | drift |
-| divider release latency in the loop (ps) | 219 | 398 | 101 | loop |
+| band, icp and lock vint that calibration chose at N = 25 | 18, 5, 0.588 V | 19, 6, 0.540 V | 15, 5, 0.597 V | model |
+| the same at N = 26 | 11, 5, 0.609 V | 13, 7, 0.587 V | 7, 5, 0.624 V | model |
+| settling run: drift of the last 20 cycles (ps) | 0.01 | 0.63 | -0.05 | loop |
+| settling run: tail time constant, the model's (ns) | 195, 263 | 205, 323 | 166, 204 | loop |
+| step halving, settling run and transistor run (ns) | 42.3, 45.0 | 44.5, 46.0 | 47.6, 46.6 | loop |
+| Kvi, Kvp at the loop's band (MHz/V) | 173, 155 | 197, 153 | 163, 146 | loop |
+| whole deck against the oscillator alone (MHz) | +3.2 | +1.6 | +4.9 | loop |
+| CPU of the loop bench (s), settling run and transistor run inside it | 1728: 823, 568 | 1537: 760, 487 | 1771: 757, 621 | loop |
+| CPU of the model bench at the corner (s) | 233 | 210 | 263 | model |
 
-The loop bench finds the band and vint for 5.0 GHz at N = 25 with the oscillator and bias alone, trims vint
-in the whole deck with the pumps off, and then closes the loop on transistors with ref moved 60 ps ahead of
-fb for 60 reference cycles. The end error is the largest phase error between ref and fb at the PFD's inputs
-over the last 10 cycles. At tt the error halves in about 55 ns, which points to a closed-loop bandwidth
-below the 3 MHz of row bandwidth_low; the loop model will measure it. The loop model, the pump bench with mismatch, the logic and the layout are not built
-yet, so the bandwidth, noise, jitter, spur, static-error, relock and cold-start rows are open.
+### How the rows are made
+
+The loop bench (`loop`) finds the band and vint for 5.0 GHz at N = 25 with the oscillator alone, moves vint
+to the whole deck's lock point with the pumps off, and then makes two runs side by side. The settling run
+keeps the PFD, both pumps, the filter and the bias as transistors, with a behavioural oscillator and divider
+(`models/oscdiv.sp`) fitted to the same corner, and runs 300 reference cycles after a 60 ps step. The lock
+rows read its last 10 cycles. The transistor run takes every block as transistors for 20 cycles after the
+same step. It gives the count, the sign of the correction, the power and the step response that is compared
+with the model. Its Newton iterations are the count that bounds its cost, since CPU seconds differ from
+machine to machine.
+
+The model bench (`model`) measures every block through the corner's models (bands, Kvi and Kvp, each pump's
+current per icp code and its charge per second of phase error, the filter, the on-time, vint's leakage in
+hold, start-up, the divider's release latency and the noise), then runs CTRL's RTL against the sampled loop
+model (`nitka/model.py`) for the cold start and the band and icp that calibration chooses, and computes the
+loop rows at those codes. The phase noise and jitter are estimates from simulated sensitivities and device
+noise, not transient noise runs. The relock row reruns the bench at 125 °C at each corner.
+
+The pump bench (`pump`) runs the PFD, both pumps, the filter and the bias with 10 fixed-seed mismatch samples
+a corner. The logic bench (`logic`) closes CTRL around the model with the parameter sets in `tests/cases/`,
+which `tools/params.py` wrote from model bench runs at tt, slow and fast (the CI run's model bench measured
+the same sets, value for value), and runs 19 cases. The reset test
+(`reset`) asserts reset in every state and checks every output bit.
 
 ![Tuning curves at tt](doc/tuning.png)
 
 ![Closed loop at tt](doc/lock.png)
+
+![Phase noise by source at tt](doc/phase_noise.png)
+
+The oscillator's estimate by source, with the tail filter as built (1.04 nH, resonant at 2f0) and detuned to
+its first 0.6 nH, is drawn by `make filter-noise` (a run at tt outside CI, with the oscillator as
+committed). The tuned filter lowers the pair's part by 4.5 dB at 1 MHz, and the mirror's flicker share at
+1 MHz is 13.7% as built against 11.5% detuned, now that the mirror's gate is filtered:
+
+![Oscillator phase noise by source at tt](doc/phase_noise_vco.png)
 
 ## Sign-off
 
@@ -84,16 +134,22 @@ second runs the closed loop on transistors at the typical corner:
 make loop
 ```
 
-`.ci/run` installs the system packages it uses with apt, then runs `make test`. Make builds a Python
-environment under `build/venv` from `requirements.txt` the first time it needs one. `make test` runs the unit
-tests and `signoff run` on every configuration in `signoff/`, prints the minutes of each bench, and `.ci/run`
-then prints the open items. The last run took 29 minutes on 8 cores and 92 CPU-minutes, 77 of them in
-the three closed loops. Other targets:
+`.ci/run` installs the system packages it uses with apt (Icarus Verilog, Verilator and Yosys only where the
+machine has none), then runs `make test`. Make builds a Python environment under `build/venv` from
+`requirements.txt` the first time it needs one. `make test` runs the unit tests, lints and synthesises CTRL,
+runs `signoff run` on every configuration in `signoff/`, and prints the minutes of each bench, and
+`.ci/run` then prints the open items. That run took 28 minutes on 8 cores and 161
+CPU-minutes, and ended SIGNOFF OPEN, with every miss in `signoff/pending`. Other targets:
 
 | target | what it does |
 |---|---|
-| `make loop` | closed loop on transistors at `CORNER` (default tt) |
+| `make loop` | the loop bench at `CORNER` (default tt): settling run and transistor run |
+| `make model`, `make pump` | the model bench or the pump bench at `CORNER` |
 | `make vco`, `make div`, `make out`, `make bias`, `make drift` | one block bench at `CORNER` |
-| `make unit` | the unit tests of the measurement code |
-| `make test` | unit tests, then `signoff run` on every configuration |
+| `make logic`, `make reset` | the logic bench and the reset test, in Icarus |
+| `make rtl` | CTRL through Icarus, Verilator's lint and Yosys synthesis |
+| `make unit` | the unit tests of the measurement code and the model |
+| `make test` | unit tests, `make rtl`, then `signoff run` on every configuration |
+| `make params` | the logic bench's parameter sets from the last model bench runs at tt, slow and fast |
 | `make plots` | the PNG plots of this page from the last tt runs |
+| `make filter-noise` | the oscillator's phase noise by source with the filter as built and detuned, at tt |

@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from nitka import measure, spice  # noqa: E402
+from nitka import characterise, measure, spice  # noqa: E402
 
 BANDS = 32
 VINT = (0.35, 0.6, 0.85)
@@ -264,20 +264,6 @@ def peak_device_voltage(time, wave, devices):
     return worst
 
 
-def envelope(time, tank):
-    """Peak of the differential swing in each cycle, timed at the cycle's start."""
-    edges = measure.crossings(time, tank, 0.0)
-    if len(edges) < 8:
-        raise measure.MeasureError("the oscillator did not start")
-    peaks = [np.max(tank[(time >= a) & (time < b)]) for a, b in zip(edges[:-1], edges[1:])]
-    return edges[:-1], np.array(peaks)
-
-
-def cumulative_charge(time, current):
-    steps = np.diff(time) * (current[1:] + current[:-1]) / 2
-    return np.concatenate(([0.0], np.cumsum(steps)))
-
-
 def proportional(folder, vdd, vvar, band, vint):
     """Kvp, the capacitance on vprop, tail current and supply power at the target band."""
     centre = vdd / 2
@@ -304,7 +290,7 @@ def proportional(folder, vdd, vvar, band, vint):
     spice.run(deck(vdd, vvar, band, vint, ramp, 0, control), folder, "charge")
     charge_time, charge_wave = measure.read_wrdata(folder / "charge.txt")
     period = 1.0 / frequencies[1]
-    charge = cumulative_charge(charge_time, charge_wave["i(vammeter)"])
+    charge = characterise.cumulative_charge(charge_time, charge_wave["i(vammeter)"])
     before = measure.average(charge_time, charge, SETTLE - period, SETTLE)
     after = measure.average(charge_time, charge, stop - period, stop)
     return {"kvp_mhz_v": (frequencies[2] - frequencies[0]) / (2 * PROP_STEP) / 1e6,
@@ -333,7 +319,7 @@ def startup(folder, vdd, vvar, devices):
     enable = measure.crossings(time, wave["v(en)"], vdd / 2)
     if len(enable) == 0:
         raise measure.MeasureError("enable never rose")
-    cycles, peaks = envelope(time, tank)
+    cycles, peaks = characterise.envelope(time, tank)
     final = np.mean(peaks[cycles > time[-1] - 2e-9])
     reached = cycles[(peaks >= 0.9 * final) & (cycles > enable[0])]
     if len(reached) == 0:

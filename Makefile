@@ -5,12 +5,15 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUNS := $(patsubst signoff/%.toml,run-%,$(CONFIGS))
+LAYOUT := build/layout/pumps.gds
+MERGED := build/layout/pumps.merged.spice
 BENCHES := vco drift div out bias loop model pump logic reset
 
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all $(BENCHES) unit rtl signoff test params plots filter-noise clean
+.PHONY: all $(BENCHES) unit rtl layout layout-plot signoff $(RUNS) test params plots filter-noise clean
 
 all: test
 
@@ -35,13 +38,29 @@ rtl:
 	verilator --lint-only -Wall rtl/ctrl.sv
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/ctrl.sv; synth -top ctrl; check -assert; stat"
 
-# every configuration, whole
-signoff: $(PYTHON)
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+# the drawn pumps from the kit's PCells and gates; the cache prefix keeps bytecode out of the kit
+layout: $(LAYOUT) $(MERGED)
+
+$(LAYOUT): layout/pumps.py blocks/pumps.sp $(PYTHON)
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON) layout/pumps.py $@
+
+# the extracted pumps with each device's fingers merged, which the benches simulate; Magic's extraction
+# runs with the merged netlist unset, since it is made from that extraction
+$(MERGED): $(LAYOUT) layout/merge.py
+	$(SIGNOFF) extract -D merged= signoff/pumps.toml pumps
+	$(PYTHON) layout/merge.py build/extracted/pumps.spice $@
+
+# picture of the drawn pumps
+layout-plot: $(LAYOUT)
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON) layout/plot.py $(LAYOUT) doc/pumps_layout.png
+
+# every configuration, whole and side by side, each one's output printed when it ends
+signoff: $(PYTHON) $(MERGED)
+	@$(MAKE) --no-print-directory -k -j $(words $(RUNS)) --output-sync=target $(RUNS)
 	$(PYTHON) tools/cpu.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
+
+$(RUNS): run-%:
+	$(SIGNOFF) run signoff/$*.toml
 
 test: unit rtl signoff
 

@@ -300,8 +300,7 @@ Xw_up up 0 cparasitic c=3f
 Xw_upb upb 0 cparasitic c=3f
 Xw_dn dn 0 cparasitic c=3f
 Xw_dnb dnb 0 cparasitic c=3f
-Xcpp up upb dn dnb pump_en icpp icp0 icp1 icp2 icp3 vprop vdd 0 cpp
-Xcpi up upb dn dnb pump_en icpi icp0 icp1 icp2 icp3 hold pre0 pre1 vmid vlo vhi vint vdd 0 cpi
+Xpumps up upb dn dnb pump_en icp0 icp1 icp2 icp3 hold pre0 pre1 vmid vlo vhi icpp icpi vprop vint vdd 0 pumps
 Xlf vprop vint vcm 0 lf
 Xw_vprop vprop 0 cparasitic c=20f
 Xw_vint vint 0 cparasitic c=20f

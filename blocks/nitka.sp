@@ -22,8 +22,7 @@ Xw_up up vss cparasitic c=3f
 Xw_upb upb vss cparasitic c=3f
 Xw_dn dn vss cparasitic c=3f
 Xw_dnb dnb vss cparasitic c=3f
-Xcpp up upb dn dnb pump_en icpp icp0 icp1 icp2 icp3 vprop vdd vss cpp
-Xcpi up upb dn dnb pump_en icpi icp0 icp1 icp2 icp3 hold pre0 pre1 vmid vlo vhi vint vdd vss cpi
+Xpumps up upb dn dnb pump_en icp0 icp1 icp2 icp3 hold pre0 pre1 vmid vlo vhi icpp icpi vprop vint vdd vss pumps
 
 * loop filter, 50 um from the pumps and 150 um from the oscillator
 Xlf vprop vint vcm vss lf

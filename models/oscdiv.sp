@@ -18,7 +18,7 @@ XMvp_p vprop vp_p vprop vss sg13_lv_nmos w=36u l=0.25u ng=36 rfmode=1 as=7.14p a
 XMvp_n vprop vp_n vprop vss sg13_lv_nmos w=36u l=0.25u ng=36 rfmode=1 as=7.14p ad=6.84p ps=52.28u pd=49.68u
 XRvp_p vp_p vvar vss rppd w=0.5u l=19u
 XRvp_n vp_n vvar vss rppd w=0.5u l=19u
-XCvvar vvar vss cap_cmim w=25.82u l=25.82u $ the oscillator's 1 pF on vvar
+XCvvar vvar vss cap_cmim w=89.4u l=89.4u $ the oscillator's 12 pF on vvar
 
 * divide the fitted frequency
 * ctl is the divider's output frequency in MHz.

@@ -447,16 +447,16 @@ def top_wires(net, node):
 def filter_admittance(folder, vdd, levels):
     """Rp, Ci and the capacitances that the filter, CPP's output and the wire put on vprop, from one AC run.
 
-    Each part hangs on its own source at its operating voltage: the filter's two ends, CPP with its switches
-    open and enabled, and the top's wire loads on vprop. Rp is read at 100 kHz, Ci at 1 MHz and the
-    capacitances on vprop at 10 MHz, twice the ripple pole's reach into the loop.
+    Each part hangs on its own source at its operating voltage: the filter's two ends, the pumps' cell with
+    its switches open and enabled (CPI in hold, its output held at vmid), and the top's wire loads on vprop.
+    Rp is read at 100 kHz, Ci at 1 MHz and the capacitances on vprop at 10 MHz, twice the ripple pole's
+    reach into the loop.
     """
     deck = f"""* loop filter and pump output admittances
 {spice.includes()}.include sg13g2_stdcell.spice
 Vdd vdd 0 {vdd}
 Xbias vdd ivco icpp icpi iout vcm_bias vvar vmid vlo vhi vdd 0 bias
 XLvco ivco ivco vdd vdd sg13_lv_pmos w=12u l=0.3u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
-XLcpi icpi icpi vdd vdd sg13_lv_pmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
 XLout iout iout vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Vvcm vcm 0 {levels.vcm:.5f}
 Vlf_prop lf_prop 0 {levels.vcm:.5f} ac 1
@@ -468,7 +468,11 @@ Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 {bits(NOMINAL_ICP, 4, 'icp', vdd)}
 Vpump pump_out 0 {levels.vcm:.5f} ac 1
-Xcpp up upb dn dnb vdd icpp icp0 icp1 icp2 icp3 pump_out vdd 0 cpp
+Vhold hold 0 {vdd}
+Vpre0 pre0 0 0
+Vpre1 pre1 0 0
+Vpump_int pump_int 0 {levels.vmid:.5f}
+Xpumps up upb dn dnb vdd icp0 icp1 icp2 icp3 hold pre0 pre1 vmid vlo vhi icpp icpi pump_out pump_int vdd 0 pumps
 Vwire wire 0 {levels.vcm:.5f} ac 1
 {top_wires("vprop", "wire")}
 .control
@@ -666,8 +670,7 @@ Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
 {top_wires("upb", "upb")}
 {top_wires("dn", "dn")}
 {top_wires("dnb", "dnb")}
-Xcpp up upb dn dnb vdd icpp icp0 icp1 icp2 icp3 vprop_pump vdd 0 cpp
-Xcpi up upb dn dnb vdd icpi icp0 icp1 icp2 icp3 hold pre0 pre1 vmid vlo vhi vint_pump vdd 0 cpi
+Xpumps up upb dn dnb vdd icp0 icp1 icp2 icp3 hold pre0 pre1 vmid vlo vhi icpp icpi vprop_pump vint_pump vdd 0 pumps
 Vprop_meter vprop_pump vprop 0
 Vint_meter vint_pump vint 0
 Xlf vprop vint vcm 0 lf

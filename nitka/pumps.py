@@ -188,8 +188,7 @@ def bits(value, count, prefix, vdd):
 # Place the bias and both pumps first in every deck, in the same order. ngspice draws the mismatch of each
 # instance as it expands it, so these blocks then carry the same sample in every deck of a run.
 PUMPS = """Xbias vdd ivco icpp icpi iout vcm vvar vmid vlo vhi vdd 0 bias
-Xcpi up upb dn dnb pump_en icpi icp0 icp1 icp2 icp3 hold pre0 pre1 vmid vlo vhi vint_pump vdd 0 cpi
-Xcpp up upb dn dnb pump_en icpp icp0 icp1 icp2 icp3 vprop_pump vdd 0 cpp
+Xpumps up upb dn dnb pump_en icp0 icp1 icp2 icp3 hold pre0 pre1 vmid vlo vhi icpp icpi vprop_pump vint_pump vdd 0 pumps
 """
 
 BIAS_LOADS = """* load ivco and iout with the diodes of the oscillator and OUTDIV

@@ -8,6 +8,13 @@ twice the oscillation frequency, so that the mirror's flicker noise does not up-
 
 Every analog block is a hand-written SPICE subcircuit on the PDK's devices in `blocks/`. The coils are pi
 models in `models/coil.sp`, because the PDK has no inductor model, and they stay outside every block.
+Both charge pumps are drawn as one cell, `pumps`, by `layout/pumps.py`: gdstk places the PDK's KLayout
+PCells and standard cells in rows, with matched devices interleaved between dummies, and wires them on fixed
+channels and spines. The cell passes the PDK's DRC deck and LVS, and every bench that holds the pumps
+simulates its capacitance-only extraction, with each device's fingers merged back into one device
+(`layout/merge.py`).
+
+![The drawn pumps](doc/pumps_layout.png)
 
 ## Block diagram
 
@@ -120,7 +127,9 @@ committed). The tuned filter lowers the pair's part by 4.5 dB at 1 MHz, and the 
 
 The project is judged by `signoff`, a sign-off tool that this project needs and that the machine provides.
 It runs every bench of `signoff/nitka.toml` at the typical, slow and fast corners and holds each figure to the
-specification's limits, which `signoff/nitka.limits.toml` copies. Only `SIGNOFF PASS` on its last line is
+specification's limits, which `signoff/nitka.limits.toml` copies. `signoff/pumps.toml` judges the drawn
+pumps alone: DRC, LVS, the extraction and the row pump_offset from the charge bench (`benches/charge.py`),
+under `signoff/pumps.limits.toml`. Only `SIGNOFF PASS` on its last line is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
 ## Set-up and use
@@ -148,6 +157,8 @@ CPU-minutes, and ended SIGNOFF OPEN, with every miss in `signoff/pending`. Other
 | `make vco`, `make div`, `make out`, `make bias`, `make drift` | one block bench at `CORNER` |
 | `make logic`, `make reset` | the logic bench and the reset test, in Icarus |
 | `make rtl` | CTRL through Icarus, Verilator's lint and Yosys synthesis |
+| `make layout` | the drawn pumps' GDS, its extraction and the merged netlist, under `build/layout` |
+| `make layout-plot` | the picture of the drawn pumps in `doc/` |
 | `make unit` | the unit tests of the measurement code and the model |
 | `make test` | unit tests, `make rtl`, then `signoff run` on every configuration |
 | `make params` | the logic bench's parameter sets from the last model bench runs at tt, slow and fast |

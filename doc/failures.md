@@ -21,6 +21,7 @@ schematic, and the logic's from the logic bench in Icarus.
 | False 1.7 V peak in the start-up bench | an initial condition rang the tank before enable | 0.05 fC kick every nanosecond instead |
 | Oscillator moved 107 to 119 MHz from -40 to 125 C at fixed band and vint | the constant-gm ivco rises 1.9 times over temperature and the frequency follows the tank amplitude | 55 uA of ivco from a flat V/R loop and 45 uA from the core, vvar falling 0.64 mV/K from an rppd and rhigh divider |
 | Phase noise from vvar about -103 dBc/Hz at 1 MHz (estimate) | the divider's thermal noise reaches both varactor pairs with only 1 pF of decoupling | 4.1 pF on vvar, about -110 dBc/Hz |
+| At slow the band chosen at 27 C for 5.2 GHz needs vint of 1.14 V at -40 or 125 C (drift bench, schematic) | the band sits where its tuning curve flattens (Kvi near 54 MHz/V above 0.74 V), and the 20 to 22 MHz drift needs more than the flat top gives | not fixed; met at tt (0.762 V) and fast (0.774 V), and listed as unmet at slow |
 
 ## Oscillator noise
 
@@ -87,6 +88,28 @@ schematic, and the logic's from the logic bench in Icarus.
 | The pump bench measured at vint 0.225 and 0.299 V where it set 0.35 and 0.85 V | vint was set through 1 Gohm, and the idle integral pump pulls its output by up to 2.5 nA | 100 kohm, and each run fails if vint sits more than 2 mV from its setting |
 | The pump bench took 161 CPU-s a sample | each run spent 3 s parsing and 4 to 6 s in gmin stepping, and ran 5 cycles at reltol 1e-4 | one run for both vints, source stepping, reltol 1e-3, 3 cycles a vint: 32 to 59 s |
 | A DC sweep of the pump codes did not converge or took 72 s | 32 operating points from scratch | code 0, each bit and code 15 simulated, the rest summed from the bits and checked at code 15 |
+| The charge bench stopped with "a charge window lies outside the trace" | windows were made for the warm cycles too, and the first began before t = 0 | windows only around the measured cycles |
+| Driven UP and DN reached the pumps 4 to 9 ps shorter than the PFD's on-time | the output stages' rise and fall delays differ | a short run at vint 0.6 V measures DN's width, the sources are widened by the difference, and every measured DN must lie within 2 ps of the on-time |
+| The charge bench's zeros moved 0.3 to 0.5 ps at tt, and its offsets were squeezed by 3.6 ps in 20 at slow | ngspice's default reltol of 1e-3 | reltol 1e-4, since 1e-5 moves them by under 0.1 ps |
+| The pump bench's first CI run read sample 10 at tt and fast from the wrong waveform | a vint that failed was rerun in the same folder and its waveform file overwrote the other vint's | a failed vint is rerun in a folder of its own |
+
+## Drawn pumps
+
+| failure | cause | fix |
+|---|---|---|
+| The capacitors' top plates were open in LVS | the cmim PCell's TopMetal1 sits 0.18 um inside the MIM on the larger capacitors, and the lead stopped at the MIM's edge | the lead overlaps the plate by 2 um |
+| Off-grid shapes all over the cell | finger pitches summed as floats, and a resistor split into 19 pieces of 20.47 um | every coordinate snapped to 5 nm, and resistors split only into pieces of on-grid length |
+| Gate contacts stuck 15 nm out of the poly strap | the strap spanned the gates, and contacts centred on the outer gates overhung it | the strap spans each contact by 0.15 um |
+| Contacts 0.17 um apart and Metal1 notches at the guard rings' corners (Cnt.b) | abutted tap PCells | a 0.3 um gap filled with plain Activ, and one Metal1 bar a side |
+| pSD slivers between PMOS units (pSD.b) | each unit's own implant, 0.4 um apart | one pSD box over each PMOS row |
+| The first floor plan took 366,000 um2 | one device row a channel, capacitors beside the rows | rows side by side, capacitors over the rows, shared channels and spines among the rows: 139,000 um2 |
+| The charge bench did not finish in 10 minutes on the extracted pumps | Magic extracts each finger as a transistor, 3350 against the schematic's 232 devices | the benches simulate the extraction with each device's parallel fingers merged (layout/merge.py): 288 devices, 90 CPU-s a corner |
+| The model's pulse run lost its operating point on the extracted pumps at tt | the shorted dummies, whose four terminals are one net, left KLU with a singular matrix | the merge drops them, as LVS does |
+| Integral pump offset of 17.1 ps at slow and 12.6 ps at fast on the first extracted layout, against 2.1 and 8.4 ps on the schematic | CPI's gate-drive twins (pgup and pgdump, ndn and ndnb, ngdn and ngdump) ran on adjacent tracks and spines with 20 to 36 fF between them, and they switch in opposite directions; ngdn and ngdump ran 182 um to switches at the far end of their level (with those nets' wiring taken out of the extraction, tt came back from 10.8 to 2.7 ps) | drive nets spaced like the quiet nets, the drivers in rows of their own beside each other, and the NMOS switches above the drivers: 8.5 ps at slow |
+| The integral pump's offset was still 8.5 ps at slow at vint 0.35 V | the drivers' rail source stubs ran up to the rail track 0.29 um beside their drain stubs, 18 to 25 fF from each drive net to its rail | the drivers' rail sources tied by Metal1 to their row's ring: 6.7 ps |
+| Metal2 spacing (M2.b) at a vdd track | a rising rail stub and a falling gate tie of the same net landed 0.205 um apart | stubs of one net within 0.45 um on a track are bridged on Metal2 |
+| `make layout` failed when three copies ran it at once | the PDK's PCell library writes and removes a fixed file in /tmp | layout builds run one at a time |
+| A layout fault that moved the DN NANDs away failed pump_offset on one layout and passed on the next | the offset moved with the twins' common load by under 3 ps | the fault unbalances the twins instead, which moves the zero by about 1 ps per fF at slow |
 
 ## Core-clock path
 

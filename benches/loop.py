@@ -387,7 +387,7 @@ class Run(threading.Thread):
 
     def run(self):
         try:
-            self.log = spice.run(self.deck, self.folder, self.name)
+            self.log = spice.run_any_solver(self.deck, self.folder, self.name)
         except (spice.SimulationError, OSError) as error:
             self.error = error
 
@@ -426,7 +426,7 @@ def settle_run(folder, vdd, vint, vcm, oscillator):
     """Open run for the fb phase, then the closed deck, started beside the transistor run."""
     nominal, release, enabled = timing()
     stop = enabled + T_REF + 1.5e-9
-    spice.run(settle_deck(vdd, vint, vcm, nominal, release, stop, oscillator, pumps=False), folder, "settle_open")
+    spice.run_any_solver(settle_deck(vdd, vint, vcm, nominal, release, stop, oscillator, pumps=False), folder, "settle_open")
     time, wave = measure.read_wrdata(folder / "settle.txt")
     compared = compared_edges(time, wave["v(fb)"], vdd, enabled + 1e-9, SETTLE_CYCLES)
     stop = compared[-1] + T_REF / 2
@@ -447,8 +447,8 @@ def open_run(folder, vdd, band, vint, vcm):
     nominal, release, enabled = timing()
     stop = enabled + T_REF + 1.5e-9
     print("running every block with the pumps off", flush=True)
-    log = spice.run(transistor_deck(vdd, band, vint, vcm, vcm, nominal, release, stop, pumps=False),
-                    folder, "open")
+    log = spice.run_any_solver(transistor_deck(vdd, band, vint, vcm, vcm, nominal, release, stop, pumps=False),
+                               folder, "open")
     time, wave = measure.read_wrdata(folder / "loop.txt")
     tank = wave["v(xtop.xosc.outp)"] - wave["v(xtop.xosc.outn)"]
     pull = measure.average(time, wave["v(vprop)"], *PULL_WINDOW) - vcm

@@ -741,7 +741,7 @@ def pump_pulses(folder, vdd, levels, c_vprop):
     stop = rises[-1] + REF_PERIOD / 2 + EDGE
     print("driving the PFD and both pumps with fb at "
           + ", ".join(f"{offset * 1e12:+.0f}" for offset in PULSE_OFFSETS) + " ps", flush=True)
-    spice.run(pulse_deck(vdd, levels, c_vprop, ref_edges, fb_edges, stop), folder, "pulses")
+    spice.run_any_solver(pulse_deck(vdd, levels, c_vprop, ref_edges, fb_edges, stop), folder, "pulses")
     time, wave = waves.read_wrdata(Path(folder) / "pulses.txt")
     level = vdd / 2
     ref = waves.crossings(time, wave["v(ref)"], level)

@@ -353,6 +353,17 @@ def run(deck, folder, name):
         return spice.run(deck.replace(" gminsteps=0", ""), folder, name)
 
 
+def reaches(path, stop):
+    """Whether a written transient holds its whole run; a failed run may leave a short one."""
+    if not Path(path).is_file():
+        return False
+    try:
+        time, _ = measure.read_wrdata(path)
+    except measure.MeasureError:
+        return False
+    return time[-1] >= stop
+
+
 def pump_runs(folder, vdd, vints, offsets, warm=1, icp=NOMINAL_ICP, name=None):
     """One transient at each of vints, one cycle at each fb offset after warm cycles at the first.
 
@@ -367,7 +378,7 @@ def pump_runs(folder, vdd, vints, offsets, warm=1, icp=NOMINAL_ICP, name=None):
         name = "pump_" + "_".join(f"{vint:.2f}" for vint in vints)
     print(f"  vint {', '.join(f'{vint:.3f}' for vint in vints)} V, fb at "
           + ", ".join(f"{offset * 1e12:+.1f}" for offset in offsets) + " ps from its source", flush=True)
-    # Run again, with gmin stepping, only the vints whose transient found no operating point.
+    # Run again, with gmin stepping, only the vints whose transient did not reach its end.
     deck = pump_deck(vdd, vints, ref_edges, fb_edges, stop + EDGE, icp)
     paths = [Path(folder) / f"pump_{index}.txt" for index in range(len(vints))]
     for path in paths:
@@ -377,7 +388,7 @@ def pump_runs(folder, vdd, vints, offsets, warm=1, icp=NOMINAL_ICP, name=None):
     except spice.SimulationError as error:
         print(f"  {name}: {error}", flush=True)
         for index, path in enumerate(paths):
-            if path.is_file():
+            if reaches(path, stop):
                 continue
             print(f"  running vint {vints[index]:.3f} V again with gmin stepping", flush=True)
             # Run it in a folder of its own, because its single vint writes pump_0.txt, which may

@@ -1,6 +1,7 @@
 """ngspice runs for the command benches"""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -51,6 +52,25 @@ def run(deck, folder, name):
         if "timestep too small" in lowered or " failed!" in lowered:
             raise SimulationError(f"{name}: {line.strip()}")
     return log
+
+
+KLU = re.compile(r"^(\.options\b[^\n]*?)\s+klu\b", re.M | re.I)
+
+
+def run_any_solver(deck, folder, name):
+    """Run a deck on KLU, and once more on ngspice's default solver where KLU finds no operating point.
+
+    With the extracted pumps, KLU finds no operating point of the whole deck at fast, where gmin and
+    source stepping on the default solver find one; a transient there takes about 1.8 times as long.
+    """
+    try:
+        return run(deck, folder, name)
+    except SimulationError:
+        log = (Path(folder) / f"{name}.log").read_text().lower()
+        if "operating point could not be simulated" not in log or not KLU.search(deck):
+            raise
+    print(f"  {name}: KLU found no operating point, so it runs again on the default solver", flush=True)
+    return run(KLU.sub(r"\1", deck, count=1), folder, name)
 
 
 def cpu_seconds():

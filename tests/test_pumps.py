@@ -241,5 +241,17 @@ class CycleFigures(unittest.TestCase):
                 pumps.cycle_figures(path, 1.2, offsets, rises, 1, "synthetic")
 
 
+class Reaches(unittest.TestCase):
+    def test_short_missing_and_whole_runs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "pump_0.txt"
+            self.assertFalse(pumps.reaches(path, 2e-9))
+            path.write_text(" time v(vint)\n 0 0.5\n 1e-9 0.5\n 2e-9 0.5\n")
+            self.assertTrue(pumps.reaches(path, 2e-9))
+            self.assertFalse(pumps.reaches(path, 3e-9))
+            path.write_text(" time v(vint)\n 0 0.5\n")
+            self.assertFalse(pumps.reaches(path, 2e-9))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -110,6 +110,8 @@ schematic, and the logic's from the logic bench in Icarus.
 | Metal2 spacing (M2.b) at a vdd track | a rising rail stub and a falling gate tie of the same net landed 0.205 um apart | stubs of one net within 0.45 um on a track are bridged on Metal2 |
 | `make layout` failed when three copies ran it at once | the PDK's PCell library writes and removes a fixed file in /tmp | layout builds run one at a time |
 | A layout fault that moved the DN NANDs away failed pump_offset on one layout and passed on the next | the offset moved with the twins' common load by under 3 ps | the fault unbalances the twins instead, which moves the zero by about 1 ps per fF at slow |
+| On the extracted pumps the 20-cycle transistor run at tt no longer corrected a 60 ps step (59.8 ps left, against 11 ps on the schematic), and the agreement row read 84% | CPP's sink and source nodes carried 272 and 162 fF of wiring (76 fF of it between sink and dump), taking charge at every switch edge: CPP gave -3.7 fC a cycle at zero error and 62 uA of charge per second of error, against -0.4 fC and 85 uA on the schematic | each leg row beside its switch row, the strips of each of the two nets joined by a Metal3 bar over the row with one stub a row, and their tracks first in their channels: 49 and 46 fF, -0.5 fC and 73 uA |
+| With the drivers placed below CPP's switch rows, the integral pump's offset rose to 8 to 11 ps at slow | the PFD outputs' tracks grew (dn to 29.6 fF, all four to 39 fF) | the drivers back on top of CPP, the gate drives reaching the switches by spines |
 
 ## Core-clock path
 

@@ -31,34 +31,38 @@ BIAS: constant-gm core with start-up, V/R pump reference, vcm, preset levels and
 
 ## Results
 
-Every analog figure below comes from the schematic, since no block is drawn yet, and every figure comes from
-one run of `.ci/run` on a clean clone of commit 5f7696e, whose circuits, benches and model this page
-describes (`signoff run signoff/nitka.toml` inside it). The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C). The
-source says what made each figure: the transistors of the schematic, the loop model fitted to the blocks of
-the same corner in the same run, or CTRL's RTL in Icarus. Figures that miss their limit are marked, and stand
-in `signoff/pending` with the reason and the attempts made.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e48397d, whose
+circuits, layout, benches and model this page describes (`signoff run` on `signoff/nitka.toml` and
+`signoff/pumps.toml` inside it). The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff,
+1.26 V, -40 °C). The pumps are the one drawn block: every bench that holds them (pump, loop, model and charge)
+simulates their extraction, with the other blocks as schematics. The source says what made each figure: the
+transistors (with the extracted pumps where the bench holds them), the loop model fitted to the blocks of the
+same corner in the same run, or CTRL's RTL in Icarus. Figures that miss their limit are marked, and stand in
+`signoff/pending` with the reason and the attempts made.
 
 | row | limit | tt | slow | fast | bench, source |
 |---|---|---|---|---|---|
 | band_low | ≤ 5.0 GHz | 4.647 | 4.641 | 4.633 | vco, transistors |
 | band_high | ≥ 5.2 GHz | 5.592 | 5.738 | 5.435 | vco, transistors |
 | band_overlap | ≥ 20 % | 61.4 | 50.8 | 68.8 | vco, transistors |
-| bandwidth_low, bandwidth_high | 3 to 5 MHz | 3.82 to 4.03 | 4.18 to 4.18 | 3.82 to 3.86 | model, model fitted to the blocks |
-| peaking | ≤ 1.5 dB | 1.13 | 0.97 | 1.35 | model, model fitted to the blocks |
+| bandwidth_low, bandwidth_high | 3 to 5 MHz | 3.22 to 3.40 | 3.79 to 3.82 | 3.22 to 3.24 | model, fitted to the blocks (extracted pumps) |
+| peaking | ≤ 1.5 dB | 1.13 | 1.13 | 1.85, missed | model, fitted to the blocks (extracted pumps) |
 | vco_phase_noise | ≤ -105 dBc/Hz | -106.9 | -107.5 | -108.3 | model, estimate from kicks and .noise |
-| jitter | ≤ 1.5 ps rms | 1.04 | 1.38 | 0.76 | model, estimate from block noise |
-| relock (at 125 °C) | ≤ 1.5 µs | 0.84 | 1.20 | 0.74 | model, model fitted to the blocks |
+| jitter | ≤ 1.5 ps rms | 1.17 | 1.60, missed | 0.87 | model, estimate from block noise (extracted pumps) |
+| relock (at 125 °C) | ≤ 1.5 µs | 0.85 | 1.23 | 0.75 | model, fitted to the blocks (extracted pumps) |
 | coldstart | ≤ 200 µs | 170.3 | 172.8 | 172.8 | model, RTL against the model |
-| static_phase_error (worst of 10 samples) | ≤ 25 ps | 25.4, missed | 41.4, missed | 18.3 | pump, transistors |
-| spur (worst of 10 samples) | ≤ -42 dBc (stretch -45) | -62.0 | -59.5 | -61.5 | pump, transistors |
+| static_phase_error (worst of 10 samples) | ≤ 25 ps | 25.7, missed | 39.2, missed | 18.0 | pump, transistors (extracted pumps) |
+| spur (worst of 10 samples) | ≤ -42 dBc (stretch -45) | -59.5 | -55.7 | -62.2 | pump, transistors (extracted pumps) |
+| pump_offset (worst of vint 0.35, 0.6, 0.85 V) | ≤ 10 ps | 2.0 | 6.1 | 4.1 | charge, extracted pumps |
+| pumps' area (LVS) | | 166,414 µm² (318 × 523 µm) | | | signoff/pumps.toml, drawn cell |
 | divider (miscounts at 5.72 GHz) | 0 | 0 | 8, missed | 0 | div, transistors |
 | duty | ≤ 3 % | 0.09 | 0.28 | 0.37 | out, transistors |
 | edge | ≤ 60 ps | 37.4 | 56.6 | 25.4 | out, transistors |
 | bias_startup | ≤ 5 µs | 0.82 | 0.92 | 0.75 | bias, transistors |
-| lock_start | ≥ 50 ps | 59.4 | 57.8 | 58.2 | loop, settling run |
-| lock_tt (tt), lock | ≤ 25 ps | 6.1 | 2.1 | 10.1 | loop, settling run |
-| agreement | ≤ 20 % | 14.3 | 7.3 | 19.4 | loop, transistor run and model |
-| power | ≤ 36 mW at tt | 14.4 | 12.6 | 16.4 | loop, transistor run |
+| lock_start | ≥ 50 ps | 59.1 | 59.5 | 57.6 | loop, settling run (extracted pumps) |
+| lock_tt (tt), lock | ≤ 25 ps | 2.0 | 6.6 | 6.3 | loop, settling run (extracted pumps) |
+| agreement | ≤ 20 % | 6.5 | 3.6 | 21.8, missed | loop, transistor run and model (extracted pumps) |
+| power | ≤ 36 mW at tt | 14.4 | 12.7 | 16.4 | loop, transistor run (extracted pumps) |
 | wake_agreement | ≤ 20 % at tt | not built | | | wake |
 | logic_bench, logic_cases | 0 failures, ≥ 8 cases | 0 of 19 | | | logic, RTL against the model |
 | reset_unknowns, reset_checked | 0 unknown, ≥ 20 checked | 0 of 30 | | | reset, RTL |
@@ -67,10 +71,17 @@ in `signoff/pending` with the reason and the attempts made.
 | drift_high (own row) | ≤ 0.85 V | 0.762 | 1.14, missed | 0.774 | drift, transistors |
 | core_clock_runts (own row) | 0 of ≥ 60 | 0 of 74 | 0 of 74 | 0 of 74 | out, transistors |
 | reset_values (own row) | 0 | 0 | | | reset, RTL |
-| loop_count (own row) | 25 | 25 | 25 | 25 | loop, transistor run |
-| loop_sign (own row) | 1 | 1 | 1 | 1 | loop, transistor run |
-| loop_tau (own row) | ≤ 10 % | 25.9, missed | 36.7, missed | 18.8, missed | loop, settling run and model |
-| loop_iterations (own row) | ≤ 133000 | 110416 | 93820 | 121420 | loop, transistor run |
+| loop_count (own row) | 25 | 25 | 25 | 25 | loop, transistor run (extracted pumps) |
+| loop_sign (own row) | 1 | 1 | 1 | 1 | loop, transistor run (extracted pumps) |
+| loop_tau (own row) | ≤ 10 % | 12.5, missed | 0.7 | 25.3, missed | loop, settling run and model (extracted pumps) |
+| loop_iterations (own row) | ≤ 133000 | 110321 | 93812 | 122160 | loop, transistor run (extracted pumps) |
+
+The drawing moved these figures at slow. Before it, the pump bench on the schematic gave a worst static phase
+error of 41.4 ps and a spur of -59.5 dBc over its 10 samples, and the charge bench on the schematic gave
+2.1 ps; on the extracted pumps they read 39.2 ps, -55.7 dBc and 6.1 ps. The drawn CPP delivers 0.66 to 0.75 of
+its held current per second of phase error (0.83 to 0.87 on the schematic), because its sink and source nodes
+still carry about 48 fF of wiring each, and the loop's damping falls with it: the model's peaking at fast rose
+from 1.35 to 1.85 dB and its jitter estimate at slow from 1.38 to 1.60 ps.
 
 Other figures of the same run:
 
@@ -78,13 +89,13 @@ Other figures of the same run:
 |---|---|---|---|---|
 | band, icp and lock vint that calibration chose at N = 25 | 18, 5, 0.588 V | 19, 6, 0.540 V | 15, 5, 0.597 V | model |
 | the same at N = 26 | 11, 5, 0.609 V | 13, 7, 0.587 V | 7, 5, 0.624 V | model |
-| settling run: drift of the last 20 cycles (ps) | 0.01 | 0.63 | -0.05 | loop |
-| settling run: tail time constant, the model's (ns) | 195, 263 | 205, 323 | 166, 204 | loop |
-| step halving, settling run and transistor run (ns) | 42.3, 45.0 | 44.5, 46.0 | 47.6, 46.6 | loop |
-| Kvi, Kvp at the loop's band (MHz/V) | 173, 155 | 197, 153 | 163, 146 | loop |
-| whole deck against the oscillator alone (MHz) | +3.2 | +1.6 | +4.9 | loop |
-| CPU of the loop bench (s), settling run and transistor run inside it | 1728: 823, 568 | 1537: 760, 487 | 1771: 757, 621 | loop |
-| CPU of the model bench at the corner (s) | 233 | 210 | 263 | model |
+| settling run: drift of the last 20 cycles (ps) | -0.11 | 0.55 | 0.60 | loop |
+| settling run: tail time constant, the model's (ns) | 263, 300 | 292, 290 | 98, 130 | loop |
+| step halving, settling run and transistor run (ns) | 50.1, 49.4 | 52.1, 48.0 | 56.3, 55.6 | loop |
+| Kvi, Kvp at the loop's band (MHz/V) | 174, 155 | 196, 153 | 160, 146 | loop |
+| whole deck against the oscillator alone (MHz) | +2.6 | +1.3 | +4.0 | loop |
+| CPU of the loop bench (s), settling run and transistor run inside it | 2316: 1050, 772 | 2073: 991, 654 | 2410: 993, 779 | loop |
+| CPU of the model bench at the corner (s) | 330 | 301 | 370 | model |
 
 ### How the rows are made
 
@@ -105,7 +116,10 @@ loop rows at those codes. The phase noise and jitter are estimates from simulate
 noise, not transient noise runs. The relock row reruns the bench at 125 °C at each corner.
 
 The pump bench (`pump`) runs the PFD, both pumps, the filter and the bias with 10 fixed-seed mismatch samples
-a corner. The logic bench (`logic`) closes CTRL around the model with the parameter sets in `tests/cases/`,
+a corner. The charge bench (`charge`, in `signoff/pumps.toml`) takes the drawn pumps alone: it measures the
+PFD's on-time into them with ref and fb aligned, then drives UP and DN through the PFD's own kit output
+stages with pulses of that width, and finds the lead of UP that nulls CPI's charge per reference cycle at vint
+0.35, 0.6 and 0.85 V. The logic bench (`logic`) closes CTRL around the model with the parameter sets in `tests/cases/`,
 which `tools/params.py` wrote from model bench runs at tt, slow and fast (the CI run's model bench measured
 the same sets, value for value), and runs 19 cases. The reset test
 (`reset`) asserts reset in every state and checks every output bit.

@@ -112,6 +112,9 @@ schematic, and the logic's from the logic bench in Icarus.
 | A layout fault that moved the DN NANDs away failed pump_offset on one layout and passed on the next | the offset moved with the twins' common load by under 3 ps | the fault unbalances the twins instead, which moves the zero by about 1 ps per fF at slow |
 | On the extracted pumps the 20-cycle transistor run at tt no longer corrected a 60 ps step (59.8 ps left, against 11 ps on the schematic), and the agreement row read 84% | CPP's sink and source nodes carried 272 and 162 fF of wiring (76 fF of it between sink and dump), taking charge at every switch edge: CPP gave -3.7 fC a cycle at zero error and 62 uA of charge per second of error, against -0.4 fC and 85 uA on the schematic | each leg row beside its switch row, the strips of each of the two nets joined by a Metal3 bar over the row with one stub a row, and their tracks first in their channels: 49 and 46 fF, -0.5 fC and 73 uA |
 | With the drivers placed below CPP's switch rows, the integral pump's offset rose to 8 to 11 ps at slow | the PFD outputs' tracks grew (dn to 29.6 fF, all four to 39 fF) | the drivers back on top of CPP, the gate drives reaching the switches by spines |
+| The loop bench stopped at fast on the extracted pumps ("Transient op failed") | KLU finds no operating point of the whole deck there with the extracted devices (pre_layout=0), where the default solver's gmin and source stepping do; the same deck with the PDK's pre-layout devices converges on KLU | a deck whose operating point KLU can't find runs again on the default solver, about 1.8 times slower |
+| A pump bench sample at slow stopped with "a charge window lies outside the trace" | the transient of one vint stopped at 40 fs (time step too small at an rppd piece's node) and left a short waveform, which the retry took as done | a vint is run again unless its waveform reaches the run's end |
+| The model peaked by 1.85 dB at fast and its jitter estimate at slow rose to 1.60 ps on the extracted pumps | the drawn CPP delivers 0.66 to 0.75 of its held current per second of phase error, against 0.83 to 0.87 on the schematic | not fixed; Rp raised to 42 kohm made the jitter at slow 1.71 ps and was not kept |
 
 ## Core-clock path
 

@@ -8,12 +8,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := $(patsubst signoff/%.toml,run-%,$(CONFIGS))
 LAYOUT := build/layout/pumps.gds
 MERGED := build/layout/pumps.merged.spice
-BENCHES := vco drift div out bias loop model pump logic reset
+BENCHES := vco drift div out bias loop model pump logic reset wake
+CROSSINGS := slow_cold,fast_hot,fast_wcs,slow_bcs
+CROSSING_BENCHES := vco div out bias pump
+CROSSING_CORES ?= 3
+
+export FLOW_HOME ?= /opt/orfs/flow
 
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all $(BENCHES) unit rtl layout layout-plot signoff $(RUNS) test params plots filter-noise clean
+.PHONY: all $(BENCHES) unit rtl flow layout layout-plot signoff $(RUNS) test params plots datasheet filter-noise crossings clean
 
 all: test
 
@@ -37,6 +42,16 @@ rtl:
 	iverilog -g2012 -Wall -o build/rtl/ctrl.vvp rtl/ctrl.sv
 	verilator --lint-only -Wall rtl/ctrl.sv
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/ctrl.sv; synth -top ctrl; check -assert; stat"
+
+# CTRL through the kit's stock OpenROAD flow, with all of its output under build/flow
+# The kit's makefile doesn't see a change of the configuration or its scripts, so any change of
+# an input starts the flow afresh.
+flow: build/flow/ctrl.done
+
+build/flow/ctrl.done: rtl/ctrl.sv $(wildcard flow/*)
+	rm -rf build/flow
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/ctrl.mk
+	touch $@
 
 # the drawn pumps from the kit's PCells and gates; the cache prefix keeps bytecode out of the kit
 layout: $(LAYOUT) $(MERGED)
@@ -72,9 +87,49 @@ params: $(PYTHON)
 plots: $(PYTHON)
 	$(PYTHON) tools/plots.py build/signoff doc
 
+# longer sweeps outside CI, whose results doc/sweeps.md records
+SWEEP_CORNERS ?= slow fast
+SWEEP_SAMPLES ?= 100
+SWEEP_CORES ?= 2
+.PHONY: sweep-settle sweep-pump
+
+# pull-in from both ends of vint's window, one corner at a time, each with its two settling runs side by side
+sweep-settle: $(PYTHON)
+	@status=0; \
+	for corner in $(SWEEP_CORNERS); do \
+		echo "sweep-settle: $$corner"; \
+		$(SIGNOFF) sim -j 1 --out build/sweeps/settle_$$corner sweeps/nitka.toml settle --corner $$corner \
+			|| status=1; \
+	done; \
+	exit $$status
+
+# the pump bench's mismatch run at slow, where the static phase error is worst
+sweep-pump: $(PYTHON)
+	$(SIGNOFF) sim -j $(SWEEP_CORES) --out build/sweeps/pump signoff/nitka.toml pump --corner slow \
+		--samples $(SWEEP_SAMPLES)
+
+# the datasheet from the last whole run of every configuration; RUN names that run
+datasheet: $(PYTHON)
+	test -n "$(RUN)" || { echo "RUN is not set, for example RUN='CI run of 1a2b3c4'"; exit 1; }
+	$(PYTHON) tools/datasheet.py build/signoff "$(RUN)" doc/datasheet.md
+
 # oscillator phase noise by source with the tail filter as built and detuned, at tt
 filter-noise: $(PYTHON)
 	$(PYTHON) tools/filter_noise.py build/filter_noise doc/phase_noise_vco.png
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+# A bench that crashes or misses a row does not stop the others, and make fails at the end if any did.
+crossings: $(PYTHON)
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench at $(CROSSINGS)"; \
+		$(SIGNOFF) sim -j $(CROSSING_CORES) --out build/crossings/$$bench crossings/nitka.toml $$bench \
+			--corner $(CROSSINGS) || status=1; \
+	done; \
+	echo "crossings: charge at $(CROSSINGS)"; \
+	$(SIGNOFF) sim -j $(CROSSING_CORES) --out build/crossings/charge crossings/pumps.toml charge \
+		--corner $(CROSSINGS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

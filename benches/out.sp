@@ -85,17 +85,21 @@ let tend = $stoptime
 * duty, edges and power over six cycles before the first enable edge
 let ta = -1
 let tb = -1
+let tfall = -1
 meas tran ta when v(far)=$&vh rise=1 td=5n
 meas tran tb when v(far)=$&vh rise=7 td=5n
+meas tran tfall when v(far)=$&vh fall=1 td=5n
 let rise1 = -1
 let rise2 = -1
 let fall1 = -1
 let fall2 = -1
-meas tran rise1 trig v(far) val=$&vlo rise=2 td=5n targ v(far) val=$&vhi rise=2 td=5n
-meas tran rise2 trig v(far) val=$&vlo rise=4 td=5n targ v(far) val=$&vhi rise=4 td=5n
-meas tran fall1 trig v(far) val=$&vhi fall=2 td=5n targ v(far) val=$&vlo fall=2 td=5n
-meas tran fall2 trig v(far) val=$&vhi fall=4 td=5n targ v(far) val=$&vlo fall=4 td=5n
-if ta < 0 or tb < 0 or rise1 < 0 or rise2 < 0 or fall1 < 0 or fall2 < 0
+* Count each edge from a mid-swing crossing of the opposite edge. Counted from a fixed time, an edge
+* that straddles it pairs its 20% point with the next edge's 80% point.
+meas tran rise1 trig v(far) val=$&vlo rise=1 td=$&tfall targ v(far) val=$&vhi rise=1 td=$&tfall
+meas tran rise2 trig v(far) val=$&vlo rise=3 td=$&tfall targ v(far) val=$&vhi rise=3 td=$&tfall
+meas tran fall1 trig v(far) val=$&vhi fall=1 td=$&ta targ v(far) val=$&vlo fall=1 td=$&ta
+meas tran fall2 trig v(far) val=$&vhi fall=3 td=$&ta targ v(far) val=$&vlo fall=3 td=$&ta
+if ta < 0 or tb < 0 or tfall < 0 or rise1 < 0 or rise2 < 0 or fall1 < 0 or fall2 < 0
   echo "error: far end of the spine does not toggle"
   quit 1
 end

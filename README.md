@@ -124,6 +124,22 @@ which `tools/params.py` wrote from model bench runs at tt, slow and fast (the CI
 the same sets, value for value), and runs 19 cases. The reset test
 (`reset`) asserts reset in every state and checks every output bit.
 
+The wake bench (`wake`, at tt) measures the blocks for the model and calibrates CTRL around it at N = 25, finds
+the whole deck's lock point in the chosen band as the loop bench does, and lowers vint by the droop that the
+hold leakage measured at 125 °C gives over 1 ms. It then runs every block as transistors with CTRL's RTL in
+Icarus through d_cosim, started in STANDBY by its test wrapper (`tests/rtl/wake_wrap.sv`), from the fall of
+standby_req through the oscillator's start, the divider's aligned release and 10 reference cycles, and
+compares the phase errors of those cycles with the model started from the same state. A second, shorter run
+starts CTRL late in LOCKING and gives out_en's rise, counted from the wake, and the first whole pulse at the
+spine's far end. The release, start-up, out_en and pulse figures come from the transistors, the agreement
+compares them with the model, and the settling after those cycles is the model's relock row.
+
+The flow bench (`flow`) runs CTRL through the PDK's stock OpenROAD flow (`flow/ctrl.mk`, `flow/ctrl.sdc`,
+`make flow`) with the slow and fast Liberty, and then times the routed design with the flow's extracted
+parasitics, one corner loaded at a time, under the flow's 5% derate, which it reads back from the timer. It
+counts the router's DRC, antenna and unrouted-net violations. The flow runs inside the bench, beside the
+other benches.
+
 ![Tuning curves at tt](doc/tuning.png)
 
 ![Closed loop at tt](doc/lock.png)
@@ -178,3 +194,8 @@ CPU-minutes, and ended SIGNOFF OPEN, with every miss in `signoff/pending`. Other
 | `make params` | the logic bench's parameter sets from the last model bench runs at tt, slow and fast |
 | `make plots` | the PNG plots of this page from the last tt runs |
 | `make filter-noise` | the oscillator's phase noise by source with the filter as built and detuned, at tt |
+| `make flow` | CTRL through the PDK's OpenROAD flow, into `build/flow` |
+| `make wake` | the wake bench at tt |
+| `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI (`doc/crossings.md`) |
+| `make sweep-settle`, `make sweep-pump` | the settling run from both ends of vint's window and the pump bench at 100 samples, outside CI (`doc/sweeps.md`) |
+| `make datasheet RUN='CI run of 1a2b3c4'` | `doc/datasheet.md` from the last whole run of every configuration |

@@ -156,3 +156,38 @@ schematic, and the logic's from the logic bench in Icarus.
 | vco_en's fall in standby was checked too early | the bench checked before it had read the next cycle | it waits two cycles |
 | A read of ERRORS saw its own clear | prdata was sampled after the edge that ends the APB access | prdata is sampled 1 ns after penable rises |
 | The slipping-loop case dropped lock in a transient and misread the slip rate (-22 MHz against -6 MHz) | a 5 MHz step of drift put the loop beyond its reach at once, and the plant's sampled frequency is not the divider's edge rate | drift fast, then 0.5 MHz a window, and count divider edges per window |
+
+## Logic flow
+
+| failure | cause | fix |
+|---|---|---|
+| CTRL's detailed routing took 17 of the flow's 21 CPU-minutes | at 40% utilisation the router's first pass left 1222 Metal2 spacing and short violations between neighbouring pins | 35% utilisation and placement density 0.45 (924 CPU-s in the router); still about twice the plan's share, listed |
+| The flow bench read the fast corner's early derate as 4.999% | the timer's 6-digit reports round a 0.17 ns removal path | the derate is rounded to 0.01% |
+| The flow bench failed when given a relative flow folder | openroad runs in its own work folder | the path is resolved first |
+
+## Crossings and faults
+
+| failure | cause | fix |
+|---|---|---|
+| Six of eight candidate faults on the output path stopped the out bench at one corner ("far end of the spine does not toggle") | its 20 to 80% measurements counted edges from a fixed 5 ns, and an edge of the spine's far end lay within 18 to 45 ps of it, so a small shift paired one edge's 20% point with the next edge's 80% point | each edge is counted from a mid-swing crossing of the opposite edge; the same figures at tt, slow and fast |
+| The pump bench gave no figure at fast_hot (crossings) | the idle integral pump sinks about 63 nA from vint at ff, 125 °C and 1.14 V, so the bench's 100 kohm setting of vint misses 0.35 V by 6.4 mV | not fixed, listed |
+| The settling deck from vint 0.85 V at slow started at 0.511 V (longer sweeps) | on KLU, ngspice's operating point dropped the .ic on vint with no warning, where 0.35 and 0.70 V held | the sweep's settling decks run on the default solver, which holds it, and a run whose vint does not start within 5 mV of its setting fails |
+| Pump bench sample 2 found no operating point at slow_cold and fast_wcs (crossings) | the operating point stalls at the bias block's enable inverter at -40 °C | not fixed, listed |
+
+## Wake
+
+| failure | cause | fix |
+|---|---|---|
+| Every CTRL output read 0 in the wake deck's operating point, so BIAS started off and the hold switch open | d_cosim's outputs are 0 until the co-simulation runs | the test wrapper inverts every output that starts high, and the deck restores it with a kit inverter |
+| The wake deck took twice the time points of the loop bench's deck | ngspice lowers trtol to 1 in any deck with XSPICE devices | `set xtrtol=7`; the late run fell from 1321 to 758 CPU-s with its pulses within 0.2 ps |
+| wake_agreement read 36.8% at tt | the oscillator woken from standby runs 12.3 MHz above the lock point that the open run trimmed vint to, against -0.2 MHz in the model | not fixed, listed; with the model started at the transistors' frequency the gap is 3.8% |
+
+## Loop damping and PFD attempts
+
+| failure | cause | fix |
+|---|---|---|
+| The model's jitter estimate at slow was 1.60 ps on the extracted pumps, and 1.71 ps with Rp at 42 kohm | CPP's noise set 1.55 ps of it, 86% from its replica branch, and it grows in the loop with Rp | CPP's reference raised from 25 to 44 uA and Rp cut from 36 to 24.7 kohm gave 1.19 ps at slow and 1.18 dB at fast in the model; not kept, see the next row |
+| With CPP's reference at 44 uA, the pump bench lost a sample at slow | its first transient stopped at 40 fs (time step too small at vprop_meter), which voids the sample even when the rerun succeeds; with gmin stepping first the stop moved to another sample; a 1 ps print step avoided it in the one sample tried | not fixed, the change waits on it |
+| CPP's code 15 at slow fell 2.3% short of its bits' sum with its reference at 50 uA | the top source legs lose headroom at 240 uA | 44 uA, 1.37% short |
+| Phase flops of the project's own met the static phase error but the model's bandwidth at tt fell to 2.90 to 3.09 MHz | the drawn CPP delivered 63 uA per second of phase error against 72.5 uA with the kit flops, with the on-time restored to 434 ps as well; not traced | not kept |
+| A phase flop that drove the output stage from its inner node could not be measured by the charge bench | the charge bench drives each output stage from qup and qdn | the flop's true output drives an inverter in place of the kit inverter |

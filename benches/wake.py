@@ -2,7 +2,6 @@
 """Wake from standby on transistors"""
 
 import json
-import math
 import os
 import re
 import subprocess
@@ -292,15 +291,8 @@ Xtop ref rst nsel b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 pre0 pre1 hold pump_en
 
 def model_wake(params, band, icp, vint, phase, cycles=COMPARED):
     """Errors of the model's first compared edges after a wake from vint, released at phase."""
-    period = 1 / params["fref_hz"]
-    plant = model.Plant(params, release_phase=phase)
-    plant.requested = dict(model.locked_controls(N, band, icp), pump_en=0, hold=1, div_run=0)
-    plant.vint = vint
-    release = math.ceil((params["osc_startup_s"] + model.WAKE_WAIT * 2 * period) / period - 1e-9)
-    plant.run_cycles(release)
-    plant.set_controls(pump_en=1, hold=0, div_run=1)
-    plant.run_cycles(cycles + 2)
-    errors = np.array([error for _, error in plant.edges[:cycles]])
+    edges = model.wake_run(params, N, band, icp, vint, phase, cycles + 2)
+    errors = np.array([error for _, error in edges[:cycles]])
     if len(errors) < cycles:
         raise model.ModelError(f"the model gave {len(errors)} fb edges after its release, need {cycles}")
     return errors

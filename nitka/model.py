@@ -672,50 +672,61 @@ def locked_controls(n, band, icp):
             "nsel": N_VALUES.index(n)}
 
 
-def step_response(params, n, band, icp, step_s=60e-12, cycles=300):
-    """Error at each compared edge after the loop, locked, is given a phase step (fb lagging if step > 0)."""
+def closed_run(params, n, band, icp, vint, first_error, cycles):
+    """(time, error) of each compared fb edge of the closed loop started from vint with vprop at vcm, its
+    first compared edge first_error after its ref edge (fb lagging if first_error > 0)."""
     plant = Plant(params)
     plant.requested = locked_controls(n, band, icp)
     plant.latched = dict(plant.requested)
-    plant.vint = lock_vint(params, band, n)
+    plant.vint = vint
     plant.osc_start = -math.inf
     plant.pfd_enabled = True
     plant.counting = True
     plant.clk100 = 1
 
-    # start half a period after ref edge 0, with the next count landing step_s after ref edge 1
+    # start half a period after ref edge 0, with the next count landing first_error after ref edge 1
     plant.time = plant.period / 2
     plant.next_ref = 1
-    plant.cycles = n - plant.frequency() * (plant.period / 2 + step_s - params["release_latency_s"])
+    plant.cycles = n - plant.frequency() * (plant.period / 2 + first_error - params["release_latency_s"])
     plant.run_cycles(cycles)
-    errors = np.array([error for _, error in plant.edges[:cycles]])
-    if len(errors) < cycles:
-        raise ModelError(f"{len(errors)} fb edges in {cycles} reference cycles")
-    return errors
+    if len(plant.edges) < cycles:
+        raise ModelError(f"{len(plant.edges)} fb edges in {cycles} reference cycles")
+    return plant.edges[:cycles]
+
+
+def step_response(params, n, band, icp, step_s=60e-12, cycles=300):
+    """Error at each compared edge after the loop, locked, is given a phase step (fb lagging if step > 0)."""
+    edges = closed_run(params, n, band, icp, lock_vint(params, band, n), step_s, cycles)
+    return np.array([error for _, error in edges])
+
+
+def wake_run(params, n, band, icp, vint, phase, cycles):
+    """(time, error) of the compared fb edges after a wake from standby with vint, the oscillator off and
+    the pumps held. vco_en rises at once, and the divider is released on the first rising ref edge after
+    the start-up and 16 clk100 cycles, phase of an oscillator cycle before its first count."""
+    period = 1 / params["fref_hz"]
+    release = math.ceil((params["osc_startup_s"] + WAKE_WAIT * 2 * period) / period - 1e-9)
+    plant = Plant(params, release_phase=phase)
+    plant.requested = dict(locked_controls(n, band, icp), pump_en=0, hold=1, div_run=0)
+    plant.vint = vint
+    plant.run_cycles(release)
+    plant.set_controls(pump_en=1, hold=0, div_run=1)
+    plant.run_cycles(cycles)
+    return plant.edges
 
 
 def relock(params, n, band, icp, standby_s=STANDBY, phases=9, cycles=1000, settled=100):
     """Wake to within 10 ps of lock after standby_s in hold, worst over the reference phase.
 
-    vint has drooped by hold_leak t / Ci from its lock point. vco_en rises at wake, the divider is released
-    on the first rising ref edge after the start-up and 16 clk100 cycles, and the loop then runs cycle by
-    cycle. Every phase of the oscillator against ref at the release is tried (release_phase 0 to 1), and
-    the latest settling is kept.
+    vint has drooped by hold_leak t / Ci from its lock point. Every phase of the oscillator against ref at
+    the release is tried (release_phase 0 to 1), and the latest settling is kept.
     """
-    period = 1 / params["fref_hz"]
     droop = params["hold_leak_a"] * standby_s / params["ci_f"]
-    release = math.ceil((params["osc_startup_s"] + WAKE_WAIT * 2 * period) / period - 1e-9)
     worst = None
     for phase in np.linspace(0.0, 1.0, phases):
-        plant = Plant(params, release_phase=float(phase))
-        plant.requested = dict(locked_controls(n, band, icp), pump_en=0, hold=1, div_run=0)
-        plant.vint = lock_vint(params, band, n) + droop
-        plant.run_cycles(release)
-        plant.set_controls(pump_en=1, hold=0, div_run=1)
-        plant.run_cycles(cycles)
-
-        times = np.array([time for time, _ in plant.edges])
-        errors = np.array([error for _, error in plant.edges])
+        edges = wake_run(params, n, band, icp, lock_vint(params, band, n) + droop, float(phase), cycles)
+        times = np.array([time for time, _ in edges])
+        errors = np.array([error for _, error in edges])
         if len(errors) < cycles - 2:
             raise NotSettled(f"only {len(errors)} fb edges in {cycles} cycles after the release, so the loop slipped")
         outside = np.nonzero(np.abs(errors) > LOCK_WINDOW)[0]

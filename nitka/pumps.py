@@ -24,6 +24,9 @@ PRE_PULSE = 0.5e-9
 # little; the measured cycles keep the reference period.
 LEAD = 1e-9
 PUMP_STEP = 100e-12
+# Start the pump transient from a 1 ps print step. From 4 ps, its first step stopped at 40 fs (time step
+# too small) in some mismatch samples at slow.
+PRINT_STEP = 1e-12
 
 # Go straight to source stepping for the operating point. Gmin stepping fails on these decks after some
 # 2000 iterations and source stepping then converges anyway, in under 500. KLU is left out: with it,
@@ -255,7 +258,7 @@ def pump_deck(vdd, vints, ref_edges, fb_edges, stop, icp=NOMINAL_ICP):
     """
     runs = []
     for index, vint in enumerate(vints):
-        runs += [f"alter vint_set dc={vint:.5f}", f"tran 4p {stop:.4e} 0 {PUMP_STEP:.0e}",
+        runs += [f"alter vint_set dc={vint:.5f}", f"tran {PRINT_STEP:.0e} {stop:.4e} 0 {PUMP_STEP:.0e}",
                  f"wrdata pump_{index}.txt v(ref) v(fb) v(up) v(dn) i(vprop_meter) i(vint_meter) v(vprop) v(vint)",
                  "destroy all"]
     control = "\n".join(runs)

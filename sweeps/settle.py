@@ -94,26 +94,11 @@ def window_fit(vints, frequencies, centre, target):
 def model_settling(params, n, band, icp, vint, first_error, cycles):
     """The model's compared ref edges and errors (fb less its ref edge, in order) from vint, with vprop at
     vcm and the first compared fb edge first_error after its ref edge, as in its own step response."""
-    plant = model.Plant(params)
-    plant.requested = model.locked_controls(n, band, icp)
-    plant.latched = dict(plant.requested)
-    plant.vint = vint
-    plant.osc_start = -math.inf
-    plant.pfd_enabled = True
-    plant.counting = True
-    plant.clk100 = 1
-
-    # start half a period after ref edge 0, with the next count landing first_error after ref edge 1
-    plant.time = plant.period / 2
-    plant.next_ref = 1
-    plant.cycles = n - plant.frequency() * (plant.period / 2 + first_error - params["release_latency_s"])
-    plant.run_cycles(cycles)
-
-    fb = np.array([time for time, _ in plant.edges])
-    if len(fb) < cycles:
-        raise model.ModelError(f"{len(fb)} fb edges in {cycles} reference cycles")
-    ref = plant.period * (1 + np.arange(cycles))
-    return ref, fb[:cycles] - ref, plant.period
+    edges = model.closed_run(params, n, band, icp, vint, first_error, cycles)
+    fb = np.array([time for time, _ in edges])
+    period = 1 / params["fref_hz"]
+    ref = period * (1 + np.arange(cycles))
+    return ref, fb - ref, period
 
 
 # Runs

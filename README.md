@@ -153,6 +153,22 @@ committed). The tuned filter lowers the pair's part by 4.5 dB at 1 MHz, and the 
 
 ![Oscillator phase noise by source at tt](doc/phase_noise_vco.png)
 
+## Open items
+
+The rows and parts that are not met yet stand in `signoff/pending`, each with its reason, its best figure and
+the attempts made, and `.ci/run` prints that list at its end. As they stand:
+
+| item | state |
+|---|---|
+| divider | 8 of 16 ratios miscount at 5.72 GHz at slow; four designs reached 3.2 to 5.6 GHz there |
+| static_phase_error | 25.7 ps at tt and 39.2 ps at slow, from the kit flip-flops' mismatch and the pumps' own; phase flops of the project's own met 25 ps in every sample that ran but lowered CPP's charge gain and found no operating point in some samples |
+| peaking, jitter | 1.85 dB at fast and 1.60 ps at slow on the extracted pumps; CPP's reference at 44 uA with Rp at 24.7 kohm meets both in the model and waits for a loop bench run |
+| agreement, loop_tau | the model and the transistor pumps disagree on the step response at fast and on the settling run's tail at tt and fast |
+| wake_agreement | the oscillator woken from standby runs about 12 MHz above the lock point that the open run trims vint to |
+| drift_high | at slow the band chosen at 27 °C for 5.2 GHz needs vint above the window at -40 and 125 °C |
+| crossings, sweeps | the crossings found the divider and the static error out at ss, and the pump bench unable to set vint at ff, 125 °C and 1.14 V; the longer sweeps ran in part |
+| CI time | the whole CI takes about an hour on 8 cores against the 30 minutes aimed at, because of the wake run and the extracted pumps |
+
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off tool that this project needs and that the machine provides.

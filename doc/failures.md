@@ -186,8 +186,8 @@ schematic, and the logic's from the logic bench in Icarus.
 
 | failure | cause | fix |
 |---|---|---|
-| The model's jitter estimate at slow was 1.60 ps on the extracted pumps, and 1.71 ps with Rp at 42 kohm | CPP's noise set 1.55 ps of it, 86% from its replica branch, and it grows in the loop with Rp | CPP's reference raised from 25 to 44 uA and Rp cut from 36 to 24.7 kohm gave 1.19 ps at slow and 1.18 dB at fast in the model; not kept, see the next row |
-| With CPP's reference at 44 uA, the pump bench lost a sample at slow | its first transient stopped at 40 fs (time step too small at vprop_meter), which voids the sample even when the rerun succeeds; with gmin stepping first the stop moved to another sample; a 1 ps print step avoided it in the one sample tried | not fixed, the change waits on it |
+| The model's jitter estimate at slow was 1.60 ps on the extracted pumps, and 1.71 ps with Rp at 42 kohm | CPP's noise set 1.55 ps of it, 86% from its replica branch, and it grows in the loop with Rp | CPP's reference raised from 25 to 44 uA and Rp cut from 36 to 24.7 kohm gave 1.19 ps at slow and 1.18 dB at fast in the model; not kept yet, because the loop bench was not run on it |
+| The pump bench lost mismatch samples at slow, one with CPP's reference at 44 uA and samples 2 and 10 with the committed design in the CI run of da60491 | the transient's first step from a 4 ps print step stopped at 40 fs (time step too small), which voids the sample even when the rerun with gmin stepping succeeds; with gmin stepping first the stop moved to another sample | the pump transient starts from a 1 ps print step, which ran those samples through |
 | CPP's code 15 at slow fell 2.3% short of its bits' sum with its reference at 50 uA | the top source legs lose headroom at 240 uA | 44 uA, 1.37% short |
 | Phase flops of the project's own met the static phase error but the model's bandwidth at tt fell to 2.90 to 3.09 MHz | the drawn CPP delivered 63 uA per second of phase error against 72.5 uA with the kit flops, with the on-time restored to 434 ps as well; not traced | not kept |
 | A phase flop that drove the output stage from its inner node could not be measured by the charge bench | the charge bench drives each output stage from qup and qdn | the flop's true output drives an inverter in place of the kit inverter |

@@ -31,9 +31,11 @@ BIAS: constant-gm core with start-up, V/R pump reference, vcm, preset levels and
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e48397d, whose
-circuits, layout, benches and model this page describes (`signoff run` on `signoff/nitka.toml` and
-`signoff/pumps.toml` inside it). The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff,
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e48397d (`signoff run` on
+`signoff/nitka.toml` and `signoff/pumps.toml` inside it), whose circuits and layout this page describes; the
+CI run of da60491 gave the same loop, model and pump figures. The flow rows come from the flow bench
+(`signoff sim signoff/nitka.toml flow`) on the flow of da60491, and the wake row from the wake bench's first
+run (`signoff sim`), on the same circuits. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff,
 1.26 V, -40 °C). The pumps are the one drawn block: every bench that holds them (pump, loop, model and charge)
 simulates their extraction, with the other blocks as schematics. The source says what made each figure: the
 transistors (with the extracted pumps where the bench holds them), the loop model fitted to the blocks of the
@@ -63,10 +65,13 @@ same corner in the same run, or CTRL's RTL in Icarus. Figures that miss their li
 | lock_tt (tt), lock | ≤ 25 ps | 2.0 | 6.6 | 6.3 | loop, settling run (extracted pumps) |
 | agreement | ≤ 20 % | 6.5 | 3.6 | 21.8, missed | loop, transistor run and model (extracted pumps) |
 | power | ≤ 36 mW at tt | 14.4 | 12.7 | 16.4 | loop, transistor run (extracted pumps) |
-| wake_agreement | ≤ 20 % at tt | not built | | | wake |
+| wake_agreement | ≤ 20 % at tt | 36.8, missed | | | wake, transistors and model (first run of the bench, before its trtol was raised) |
 | logic_bench, logic_cases | 0 failures, ≥ 8 cases | 0 of 19 | | | logic, RTL against the model |
 | reset_unknowns, reset_checked | 0 unknown, ≥ 20 checked | 0 of 30 | | | reset, RTL |
-| setup, hold, route_violations, derate | | not built | | | flow |
+| setup_slow, hold_slow (ns) | ≥ 0 | 0.833, 0.176 | | | flow, routed CTRL with the flow's SPEF, 5% derate |
+| setup_fast, hold_fast (ns) | ≥ 0 | 2.915, 0.127 | | | flow, as above |
+| route_violations, derate | 0, ≥ 5 % | 0, 5.0 | | | flow |
+| CTRL's area (cells) | | 48,368 µm² | | | flow |
 | drift_low (own row) | ≥ 0.35 V | 0.460 | 0.426 | 0.480 | drift, transistors |
 | drift_high (own row) | ≤ 0.85 V | 0.762 | 1.14, missed | 0.774 | drift, transistors |
 | core_clock_runts (own row) | 0 of ≥ 60 | 0 of 74 | 0 of 74 | 0 of 74 | out, transistors |
@@ -193,8 +198,11 @@ make loop
 machine has none), then runs `make test`. Make builds a Python environment under `build/venv` from
 `requirements.txt` the first time it needs one. `make test` runs the unit tests, lints and synthesises CTRL,
 runs `signoff run` on every configuration in `signoff/`, and prints the minutes of each bench, and
-`.ci/run` then prints the open items. That run took 28 minutes on 8 cores and 161
-CPU-minutes, and ended SIGNOFF OPEN, with every miss in `signoff/pending`. Other targets:
+`.ci/run` then prints the open items. The run of e48397d took about 38 minutes on 8 cores, and it failed only
+on agreement at fast, which `signoff/pending` now lists. The run of da60491, with the flow and the wake bench,
+takes about an hour; it lost two pump-bench samples at slow to a transient that stopped at its first step,
+which the pump bench's 1 ps print step has since mended (`signoff sim` of the pump bench at every corner then
+measured every sample). Other targets:
 
 | target | what it does |
 |---|---|

@@ -34,8 +34,8 @@ BIAS: constant-gm core with start-up, V/R pump reference, vcm, preset levels and
 Every figure below comes from one run of `.ci/run` on a clean clone of commit e48397d (`signoff run` on
 `signoff/nitka.toml` and `signoff/pumps.toml` inside it), whose circuits and layout this page describes; the
 CI run of da60491 gave the same loop, model and pump figures. The flow rows come from the flow bench
-(`signoff sim signoff/nitka.toml flow`) on the flow of da60491, and the wake row from the wake bench's first
-run (`signoff sim`), on the same circuits. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff,
+(`signoff sim signoff/nitka.toml flow`) on the flow of da60491, and the wake rows from the wake bench in the CI run
+of da60491. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff,
 1.26 V, -40 °C). The pumps are the one drawn block: every bench that holds them (pump, loop, model and charge)
 simulates their extraction, with the other blocks as schematics. The source says what made each figure: the
 transistors (with the extracted pumps where the bench holds them), the loop model fitted to the blocks of the
@@ -65,7 +65,8 @@ same corner in the same run, or CTRL's RTL in Icarus. Figures that miss their li
 | lock_tt (tt), lock | ≤ 25 ps | 2.0 | 6.6 | 6.3 | loop, settling run (extracted pumps) |
 | agreement | ≤ 20 % | 6.5 | 3.6 | 21.8, missed | loop, transistor run and model (extracted pumps) |
 | power | ≤ 36 mW at tt | 14.4 | 12.7 | 16.4 | loop, transistor run (extracted pumps) |
-| wake_agreement | ≤ 20 % at tt | 36.8, missed | | | wake, transistors and model (first run of the bench, before its trtol was raised) |
+| wake_agreement | ≤ 20 % at tt | 11.2 | | | wake, transistors (extracted pumps) and model |
+| out_en after wake, first whole pulse at the spine | 1.5 µs | 1500.2 ns, 198.0 of 198.6 ps, 0 runts | | | wake, late run on transistors |
 | logic_bench, logic_cases | 0 failures, ≥ 8 cases | 0 of 19 | | | logic, RTL against the model |
 | reset_unknowns, reset_checked | 0 unknown, ≥ 20 checked | 0 of 30 | | | reset, RTL |
 | setup_slow, hold_slow (ns) | ≥ 0 | 0.833, 0.176 | | | flow, routed CTRL with the flow's SPEF, 5% derate |
@@ -169,7 +170,7 @@ the attempts made, and `.ci/run` prints that list at its end. As they stand:
 | static_phase_error | 25.7 ps at tt and 39.2 ps at slow, from the kit flip-flops' mismatch and the pumps' own; phase flops of the project's own met 25 ps in every sample that ran but lowered CPP's charge gain and found no operating point in some samples |
 | peaking, jitter | 1.85 dB at fast and 1.60 ps at slow on the extracted pumps; CPP's reference at 44 uA with Rp at 24.7 kohm meets both in the model and waits for a loop bench run |
 | agreement, loop_tau | the model and the transistor pumps disagree on the step response at fast and on the settling run's tail at tt and fast |
-| wake_agreement | the oscillator woken from standby runs about 12 MHz above the lock point that the open run trims vint to |
+| wake offset | the wake agreement is met, but the oscillator woken from standby runs 8.3 MHz above the lock point that the open run trims vint to |
 | drift_high | at slow the band chosen at 27 °C for 5.2 GHz needs vint above the window at -40 and 125 °C |
 | crossings, sweeps | the crossings found the divider and the static error out at ss, and the pump bench unable to set vint at ff, 125 °C and 1.14 V; the longer sweeps ran in part |
 | CI time | the whole CI takes about an hour on 8 cores against the 30 minutes aimed at, because of the wake run and the extracted pumps |

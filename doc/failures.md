@@ -180,7 +180,7 @@ schematic, and the logic's from the logic bench in Icarus.
 |---|---|---|
 | Every CTRL output read 0 in the wake deck's operating point, so BIAS started off and the hold switch open | d_cosim's outputs are 0 until the co-simulation runs | the test wrapper inverts every output that starts high, and the deck restores it with a kit inverter |
 | The wake deck took twice the time points of the loop bench's deck | ngspice lowers trtol to 1 in any deck with XSPICE devices | `set xtrtol=7`; the late run fell from 1321 to 758 CPU-s with its pulses within 0.2 ps |
-| wake_agreement read 36.8% at tt | the oscillator woken from standby runs 12.3 MHz above the lock point that the open run trimmed vint to, against -0.2 MHz in the model | not fixed, listed; with the model started at the transistors' frequency the gap is 3.8% |
+| wake_agreement read 36.8% at tt in the bench's first run | the oscillator woken from standby runs 8 to 12 MHz above the lock point that the open run trimmed vint to, against -0.2 MHz in the model, and the gap counts against a first error of 242 ps | with trtol at 7 and the wake timed from the nominal clk100 period the first error read 367 ps and the agreement 11.2% (CI run of da60491); the offset is listed |
 
 ## Loop damping and PFD attempts
 

@@ -45,12 +45,14 @@ rtl:
 
 # CTRL through the kit's stock OpenROAD flow, with all of its output under build/flow
 # The kit's makefile doesn't see a change of the configuration or its scripts, so any change of
-# an input starts the flow afresh.
+# an input starts the flow afresh. It runs one step at a time (-j1): under the sign-off's parallel make
+# it would inherit the job server, and its floorplan and route steps write .sdc files that no rule
+# names, so a parallel run asks for them before they exist.
 flow: build/flow/ctrl.done
 
 build/flow/ctrl.done: rtl/ctrl.sv $(wildcard flow/*)
 	rm -rf build/flow
-	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/ctrl.mk
+	$(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/ctrl.mk
 	touch $@
 
 # the drawn pumps from the kit's PCells and gates; the cache prefix keeps bytecode out of the kit

@@ -97,6 +97,8 @@ Xivco_comp ivco_g ivco_o cap_cmim w=14u l=14u $ as icpp_comp, under 1% overshoot
 Xivco_off ivco_g enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 
 * force vdd/4 across the icpp Rref
+* Give CPP 1.75 times the 25 uA of icpi, so that the loop can run with a lower Rp (see the loop filter).
+* Beyond that CPP's top code compresses at slow, 2.3% short of its bits' sum at twice the current.
 Xicpp_tail icpp_t vpg vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 5 uA, half a core_pb
 Xicpp_sense icpp_d icpp_x icpp_t vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for gain and offset
 Xicpp_ref icpp_o vquarter icpp_t vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches icpp_sense
@@ -104,8 +106,8 @@ Xicpp_load icpp_d icpp_d vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p p
 Xicpp_load_out icpp_o icpp_d vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches icpp_load
 Xicpp_gain icpp_g icpp_o vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the load at twice its current, no offset
 Xicpp_source icpp_g vpg vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 5 uA
-Xicpp_follow icpp icpp_g icpp_x vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 25 uA at gm/ID 17
-Xicpp_rref icpp_x vss vss rppd w=1u l=46.16u $ 11.9 kohm, the same rppd as Rp
+Xicpp_follow icpp icpp_g icpp_x vss sg13_lv_nmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u $ 44 uA at gm/ID 17
+Xicpp_rref icpp_x vss vss rppd w=1u l=26.38u $ 6.8 kohm, the same rppd as Rp
 Xicpp_comp icpp_g icpp_o cap_cmim w=14u l=14u $ 0.29 pF, 65 degrees
 Xicpp_off icpp_g enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 

@@ -2,13 +2,15 @@
 .subckt lf vprop vint vcm vss
 
 * proportional branch
-* Raise Rp 20% above the plan's 30 kohm, because CPP delivers only 0.83 to 0.87 of its held current per
-* second of phase error at tt and slow, and the calibration, which scales both pumps together, can't
-* restore the loop's damping. With 30 kohm the model peaked by 1.7 dB at fast.
-XRp vprop vcm vss rppd w=1u l=139.5u b=0 $ 36 kohm at tt, 139 squares of 260 ohm/sq and the two heads
+* Cut Rp below the plan's 30 kohm, with CPP's reference raised 1.75 times in BIAS. The drawn CPP delivers
+* only 0.71 to 0.79 of its held current per second of phase error, and its noise power, which its replica
+* branch sets, grows only as about the square root of its current. The delivered current times Rp is then
+* 3.2 V at every corner, near the plan's 3 V, while the pumps' jitter falls. Raising Rp alone made the
+* jitter worse.
+XRp vprop vcm vss rppd w=1u l=95.65u b=0 $ 24.7 kohm at tt, 95.65 squares of 260 ohm/sq with the two heads
 * The oscillator's varactor pair puts 0.18 to 0.20 pF on vprop, the 200 um of wire from the pumps and to
 * the oscillator 20 fF, the pump output 19 fF and the resistor 10 fF, so vprop holds about 0.35 pF in all
-* with this capacitor, and the ripple pole is near 12.5 MHz.
+* with this capacitor, and the ripple pole is near 17 MHz at tt.
 XCp vprop vcm cap_cmim w=8.85u l=8.85u
 
 * integral capacitor, 25 plates of 2.0 pF

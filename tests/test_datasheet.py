@@ -39,6 +39,22 @@ class Values(unittest.TestCase):
         self.assertIn("| static_phase_error | ≤ 25 ps | 30, missed | 20 | not run | pump | schematic with the "
                       "extracted pumps |", lines)
 
+    def test_a_bench_holding_the_drawn_pumps_says_so(self):
+        lines = datasheet.row_table([OVERLAP], self.values, extracted={"vco"})
+        self.assertIn("| band_overlap | ≥ 20 % | 40.2 | not run | 50.1 | vco | schematic with the extracted pumps |", lines)
+        lines = datasheet.row_table([OVERLAP], self.values)
+        self.assertIn("| band_overlap | ≥ 20 % | 40.2 | not run | 50.1 | vco | schematic |", lines)
+
+    def test_the_benches_that_hold_the_drawn_pumps(self):
+        benches = datasheet.extracted_benches(datasheet.ROOT / "signoff" / "nitka.toml")
+        self.assertTrue({"loop", "model", "pump", "wake"} <= benches)
+        self.assertFalse({"div", "out", "flow"} & benches)
+
+    def test_a_row_without_a_netlist_takes_its_bench_as_source(self):
+        logic = {"name": "logic_bench", "figure": "logic.failures", "max": 0, "corners": ["tt"]}
+        lines = datasheet.row_table([logic], self.values)
+        self.assertIn("| logic_bench | ≤ 0 | 0 |  |  | logic | RTL in Icarus, against the model |", lines)
+
     def test_missing_garbled_or_cornerless_values_fail(self):
         for name in ("absent.csv", "garbled.csv", "no_corner.csv"):
             with self.subTest(name), self.assertRaises(datasheet.DatasheetError):

@@ -22,7 +22,8 @@ SOURCES = {
     "reset": "RTL in Icarus",
     "flow": "routed logic, OpenROAD",
 }
-NETLISTS = {"schematic": "schematic", "layout": "extracted pumps"}
+# signoff marks a row of a bench without cells (RTL, the flow) as "configured"
+NETLISTS = {"schematic": "schematic", "layout": "extracted pumps", "configured": "no netlist"}
 PLOTS = [
     ("Tuning curves at tt", "tuning.png"),
     ("Lock transient at tt", "lock.png"),
@@ -74,6 +75,15 @@ def rows_of(config):
     data = read_toml(config)
     included = read_toml(ROOT / data["include"]) if "include" in data else {}
     return included.get("spec", []) + data.get("spec", [])
+
+
+def extracted_benches(config):
+    """The benches of a configuration that simulate a drawn cell's extraction, which signoff's values.csv
+    marks as the schematic, since the rest of their deck is."""
+    data = read_toml(config)
+    drawn = {cell["name"] for cell in data.get("cell", []) if "extracted" in cell}
+    return {bench["name"] for bench in data.get("bench", [])
+            if drawn & set([bench["cell"]] if isinstance(bench.get("cell"), str) else bench.get("cell", []))}
 
 
 def read_values(path):
@@ -134,17 +144,16 @@ def limit(spec):
     return text + (", stretch" if spec.get("stretch") else "")
 
 
-def source(bench, netlists):
-    if bench in SOURCES:
-        return SOURCES[bench] + (" (extracted pumps)" if bench == "model" and "layout" in netlists else "")
+def source(bench, netlists, extracted=False):
     if netlists == {"layout"} and bench == "charge":
         return "extracted pumps"
-    if "layout" in netlists:
-        return "schematic with the extracted pumps"
-    return "schematic"
+    where = SOURCES.get(bench, "schematic")
+    if extracted or "layout" in netlists:
+        where += " with the extracted pumps"
+    return where
 
 
-def row_table(specs, values):
+def row_table(specs, values, extracted=()):
     lines = ["| row | limit | tt | slow | fast | bench | source |", "|---|---|---|---|---|---|---|"]
     for spec in specs:
         bench = spec["figure"].split(".")[0]
@@ -157,7 +166,7 @@ def row_table(specs, values):
             netlists |= {netlist for _, netlist in found}
             value = worst(spec, found)
             cells.append(number(value) + (", missed" if missed(spec, value) else ""))
-        where = source(bench, netlists) if netlists else "not built"
+        where = source(bench, netlists, bench in extracted) if netlists else "not built"
         lines.append(f"| {spec['name']} | {limit(spec)} | {' | '.join(cells)} | {bench} | {where} |")
     return lines
 
@@ -270,7 +279,8 @@ def main(argv=None):
     for config in CONFIGS:
         print(f"reading {config}")
         values = read_values(Path(args.signoff) / config / "spec" / "values.csv")
-        text += [f"### {config}", ""] + row_table(rows_of(ROOT / "signoff" / f"{config}.toml"), values) + [""]
+        path = ROOT / "signoff" / f"{config}.toml"
+        text += [f"### {config}", ""] + row_table(rows_of(path), values, extracted_benches(path)) + [""]
 
     from benches import flow
 

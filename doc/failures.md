@@ -164,6 +164,7 @@ schematic, and the logic's from the logic bench in Icarus.
 | CTRL's detailed routing took 17 of the flow's 21 CPU-minutes | at 40% utilisation the router's first pass left 1222 Metal2 spacing and short violations between neighbouring pins | 35% utilisation and placement density 0.45 (924 CPU-s in the router); still about twice the plan's share, listed |
 | The flow bench read the fast corner's early derate as 4.999% | the timer's 6-digit reports round a 0.17 ns removal path | the derate is rounded to 0.01% |
 | The flow bench failed when given a relative flow folder | openroad runs in its own work folder | the path is resolved first |
+| The flow bench gave no figure in the CI run of da60491, where `signoff sim` of the bench alone had given every figure | under `make test` the kit's flow makefile inherited the sign-off's parallel job server and asked for the floorplan's and global route's .sdc files, which no rule makes, before the steps that write them had run | the kit's makefile runs with -j1; `make -k -j3 flow` then ran the flow through |
 
 ## Crossings and faults
 
@@ -186,7 +187,7 @@ schematic, and the logic's from the logic bench in Icarus.
 
 | failure | cause | fix |
 |---|---|---|
-| The model's jitter estimate at slow was 1.60 ps on the extracted pumps, and 1.71 ps with Rp at 42 kohm | CPP's noise set 1.55 ps of it, 86% from its replica branch, and it grows in the loop with Rp | CPP's reference raised from 25 to 44 uA and Rp cut from 36 to 24.7 kohm gave 1.19 ps at slow and 1.18 dB at fast in the model; not kept yet, because the loop bench was not run on it |
+| The model's jitter estimate at slow was 1.60 ps on the extracted pumps, and 1.71 ps with Rp at 42 kohm; its peaking at fast was 1.85 dB | CPP's noise set 1.55 ps of it, 86% from its replica branch, and it grows in the loop with Rp; the drawn CPP delivers 0.66 to 0.75 of its held current per second of phase error, which lowers the damping | CPP's reference raised from 25 to 44 uA and Rp cut from 36 to 24.7 kohm: 0.90, 1.19 and 0.66 ps and 0.79, 0.82 and 1.18 dB at tt, slow and fast (`signoff sim` of the model bench at each corner); kept |
 | The pump bench lost mismatch samples at slow, one with CPP's reference at 44 uA and samples 2 and 10 with the committed design in the CI run of da60491 | the transient's first step from a 4 ps print step stopped at 40 fs (time step too small), which voids the sample even when the rerun with gmin stepping succeeds; with gmin stepping first the stop moved to another sample | the pump transient starts from a 1 ps print step, which ran those samples through |
 | CPP's code 15 at slow fell 2.3% short of its bits' sum with its reference at 50 uA | the top source legs lose headroom at 240 uA | 44 uA, 1.37% short |
 | Phase flops of the project's own met the static phase error but the model's bandwidth at tt fell to 2.90 to 3.09 MHz | the drawn CPP delivered 63 uA per second of phase error against 72.5 uA with the kit flops, with the on-time restored to 434 ps as well; not traced | not kept |

@@ -85,9 +85,10 @@ test: unit rtl signoff
 params: $(PYTHON)
 	$(PYTHON) tools/params.py build/signoff tests/cases
 
-# README plots from the last tt runs of the vco, loop and model benches
+# README plots from the last tt runs of the vco, loop and model benches; RUN names that run
 plots: $(PYTHON)
-	$(PYTHON) tools/plots.py build/signoff doc
+	test -n "$(RUN)" || { echo "RUN is not set, for example RUN='CI run of 1a2b3c4'"; exit 1; }
+	$(PYTHON) tools/plots.py build/signoff doc "$(RUN)"
 
 # longer sweeps outside CI, whose results doc/sweeps.md records
 SWEEP_CORNERS ?= slow fast

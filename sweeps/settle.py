@@ -20,8 +20,10 @@ loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
 
 STARTS = {"low": characterise.VINT_WINDOW[0], "high": characterise.VINT_WINDOW[1]}
-# The model, from the top of the window at slow, first stays within 10 ps after 363 cycles, the
-# longest of the three corners.
+# The model, from the top of the window at slow, first stayed within 10 ps after 363 cycles, the
+# longest of the three corners, with the parameter sets before the damping change; with CPP's reference
+# at 44 uA and Rp at 24.7 kohm it needs 399 there, and the transistors from 0.85 V at slow were still
+# 10 to 11.6 ps off after 450 (sweeps record), so the count is to be sized again.
 CYCLES = 450
 LOCK_WINDOW = 10e-12
 LAST = 10

@@ -36,14 +36,14 @@ class Values(unittest.TestCase):
 
     def test_table_marks_the_source_and_the_miss(self):
         lines = datasheet.row_table([SPE], self.values)
-        self.assertIn("| static_phase_error | ≤ 25 ps | 30, missed | 20 | not run | pump | schematic with the "
+        self.assertIn("| static_phase_error | ≤ 25 ps | 30, missed | 20 | no value | pump | schematic with the "
                       "extracted pumps |", lines)
 
     def test_a_bench_holding_the_drawn_pumps_says_so(self):
         lines = datasheet.row_table([OVERLAP], self.values, extracted={"vco"})
-        self.assertIn("| band_overlap | ≥ 20 % | 40.2 | not run | 50.1 | vco | schematic with the extracted pumps |", lines)
+        self.assertIn("| band_overlap | ≥ 20 % | 40.2 | no value | 50.1 | vco | schematic with the extracted pumps |", lines)
         lines = datasheet.row_table([OVERLAP], self.values)
-        self.assertIn("| band_overlap | ≥ 20 % | 40.2 | not run | 50.1 | vco | schematic |", lines)
+        self.assertIn("| band_overlap | ≥ 20 % | 40.2 | no value | 50.1 | vco | schematic |", lines)
 
     def test_the_benches_that_hold_the_drawn_pumps(self):
         benches = datasheet.extracted_benches(datasheet.ROOT / "signoff" / "nitka.toml")

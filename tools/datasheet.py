@@ -161,12 +161,12 @@ def row_table(specs, values, extracted=()):
         for corner in CORNERS:
             found = values.get((spec["name"], corner))
             if not found:
-                cells.append("" if corner not in spec.get("corners", CORNERS) else "not run")
+                cells.append("" if corner not in spec.get("corners", CORNERS) else "no value")
                 continue
             netlists |= {netlist for _, netlist in found}
             value = worst(spec, found)
             cells.append(number(value) + (", missed" if missed(spec, value) else ""))
-        where = source(bench, netlists, bench in extracted) if netlists else "not built"
+        where = source(bench, netlists, bench in extracted) if netlists else "no value in the run"
         lines.append(f"| {spec['name']} | {limit(spec)} | {' | '.join(cells)} | {bench} | {where} |")
     return lines
 
@@ -275,7 +275,8 @@ def main(argv=None):
             "(1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C). A row with mismatch "
             "samples gives the worst sample. The source names what made the figure: the schematic, the "
             "schematic with the extracted pumps, the model fitted to the blocks of the same corner in the "
-            "same run, CTRL's RTL, or the routed logic.", ""]
+            "same run, CTRL's RTL, or the routed logic. 'no value' marks a corner for which the run's values.csv holds "
+            "no figure of the row; signoff/pending gives what was measured of such a row.", ""]
     for config in CONFIGS:
         print(f"reading {config}")
         values = read_values(Path(args.signoff) / config / "spec" / "values.csv")

@@ -25,15 +25,15 @@ def rows(path):
         return list(csv.DictReader(table))
 
 
-def save(figure, bench, target):
-    note = f"{bench} bench (signoff sim signoff/nitka.toml {bench} --corner tt), drawn by tools/plots.py"
+def save(figure, bench, target, run):
+    note = f"{bench} bench at tt, {run}, drawn by tools/plots.py"
     figure.text(0.01, 0.01, note, fontsize=7, color="0.4")
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
 
 
-def tuning(source, target):
+def tuning(source, target, run):
     print(f"tuning curves from {source}")
     curves = {}
     for row in rows(source):
@@ -46,10 +46,10 @@ def tuning(source, target):
     axes.set_xlabel("vint (V), vprop at vdd/2")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title("VCO bands 0 to 31, tt, schematic")
-    save(figure, "vco", target)
+    save(figure, "vco", target, run)
 
 
-def lock(source, target):
+def lock(source, target, run):
     source = Path(source)
     print(f"settling run from {source}")
     settle = rows(source)
@@ -62,7 +62,7 @@ def lock(source, target):
     upper.axhspan(-25, 25, color="0.9", zorder=0)
     upper.set_ylabel("fb - ref (ps)")
     upper.set_title("Settling run: PFD, pumps, filter and bias on transistors,\n"
-                    "behavioural oscillator and divider, tt, schematic", fontsize=9)
+                    "behavioural oscillator and divider, tt, extracted pumps", fontsize=9)
 
     # transistor run against the model
     time = [float(row["time_ns"]) for row in transistor]
@@ -70,7 +70,7 @@ def lock(source, target):
     if all(row["model_ps"] for row in transistor):
         middle.plot(time, [float(row["model_ps"]) for row in transistor], lw=1, label="loop model")
     middle.set_ylabel("fb - ref (ps)")
-    middle.set_title("Transistor run: every block on transistors, tt, schematic", fontsize=9)
+    middle.set_title("Transistor run: every block on transistors, tt, extracted pumps", fontsize=9)
     middle.legend(fontsize=8)
 
     # control voltages of the settling run
@@ -80,17 +80,19 @@ def lock(source, target):
     lower.set_xlabel("time (ns)")
     lower.set_ylabel("settling run (V)")
     lower.legend(fontsize=8)
-    save(figure, "loop", target)
+    save(figure, "loop", target, run)
 
 
-def main(top, out):
+def main(top, out, run):
     out = Path(out)
-    tuning(newest(top, "*/spec/vco/tt/tuning.csv"), out / "tuning.png")
-    lock(newest(top, "*/spec/loop/tt/lock.csv"), out / "lock.png")
+    tuning(newest(top, "*/spec/vco/tt/tuning.csv"), out / "tuning.png", run)
+    lock(newest(top, "*/spec/loop/tt/lock.csv"), out / "lock.png", run)
     phase_noise = newest(top, "*/spec/model/tt/params.json").parent
     print(f"phase noise by source from {phase_noise}")
     model.plot_run(phase_noise, out / "phase_noise.png")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plots.py SIGNOFF_FOLDER OUTPUT_FOLDER 'RUN, for example CI run of 1a2b3c4'")
+    main(*sys.argv[1:4])

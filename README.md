@@ -31,42 +31,41 @@ BIAS: constant-gm core with start-up, V/R pump reference, vcm, preset levels and
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e48397d (`signoff run` on
-`signoff/nitka.toml` and `signoff/pumps.toml` inside it), whose circuits and layout this page describes; the
-CI run of da60491 gave the same loop, model and pump figures. The flow rows come from the flow bench
-(`signoff sim signoff/nitka.toml flow`) on the flow of da60491, and the wake rows from the wake bench in the CI run
-of da60491. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff,
-1.26 V, -40 °C). The pumps are the one drawn block: every bench that holds them (pump, loop, model and charge)
-simulates their extraction, with the other blocks as schematics. The source says what made each figure: the
-transistors (with the extracted pumps where the bench holds them), the loop model fitted to the blocks of the
-same corner in the same run, or CTRL's RTL in Icarus. Figures that miss their limit are marked, and stand in
-`signoff/pending` with the reason and the attempts made.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c455e0f (`signoff run` on
+`signoff/nitka.toml` and `signoff/pumps.toml` inside it), whose circuits and layout this page describes. The
+corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C). The pumps are the
+one drawn block: every bench that holds them (pump, loop, model, wake and charge) simulates their extraction,
+with the other blocks as schematics. The source says what made each figure: the transistors (with the
+extracted pumps where the bench holds them), the loop model fitted to the blocks of the same corner in the
+same run, CTRL's RTL in Icarus, or the routed logic. Figures that miss their limit are marked, and stand in
+`signoff/pending` with the reason and the attempts made. `doc/datasheet.md` gives every row of the same run
+with its source, and the area of every block.
 
 | row | limit | tt | slow | fast | bench, source |
 |---|---|---|---|---|---|
 | band_low | ≤ 5.0 GHz | 4.647 | 4.641 | 4.633 | vco, transistors |
 | band_high | ≥ 5.2 GHz | 5.592 | 5.738 | 5.435 | vco, transistors |
 | band_overlap | ≥ 20 % | 61.4 | 50.8 | 68.8 | vco, transistors |
-| bandwidth_low, bandwidth_high | 3 to 5 MHz | 3.22 to 3.40 | 3.79 to 3.82 | 3.22 to 3.24 | model, fitted to the blocks (extracted pumps) |
-| peaking | ≤ 1.5 dB | 1.13 | 1.13 | 1.85, missed | model, fitted to the blocks (extracted pumps) |
-| vco_phase_noise | ≤ -105 dBc/Hz | -106.9 | -107.5 | -108.3 | model, estimate from kicks and .noise |
-| jitter | ≤ 1.5 ps rms | 1.17 | 1.60, missed | 0.87 | model, estimate from block noise (extracted pumps) |
-| relock (at 125 °C) | ≤ 1.5 µs | 0.85 | 1.23 | 0.75 | model, fitted to the blocks (extracted pumps) |
-| coldstart | ≤ 200 µs | 170.3 | 172.8 | 172.8 | model, RTL against the model |
-| static_phase_error (worst of 10 samples) | ≤ 25 ps | 25.7, missed | 39.2, missed | 18.0 | pump, transistors (extracted pumps) |
-| spur (worst of 10 samples) | ≤ -42 dBc (stretch -45) | -59.5 | -55.7 | -62.2 | pump, transistors (extracted pumps) |
+| bandwidth_low, bandwidth_high | 3 to 5 MHz | 3.82 to 3.95 | 4.19 to 4.22 | 3.75 to 3.75 | model, fitted to the blocks (extracted pumps) |
+| peaking | ≤ 1.5 dB | 0.79 | 0.82 | 1.18 | model, fitted to the blocks (extracted pumps) |
+| vco_phase_noise | ≤ -105 dBc/Hz | -106.9 | -107.5 | -108.1 | model, estimate from kicks and .noise |
+| jitter | ≤ 1.5 ps rms | 0.90 | 1.19 | 0.66 | model, estimate from block noise (extracted pumps) |
+| relock (at 125 °C) | ≤ 1.5 µs | 0.87 | 1.20 | 0.77 | model, fitted to the blocks (extracted pumps) |
+| coldstart | ≤ 200 µs | 172.8 | 172.8 | 172.8 | model, RTL against the model |
+| static_phase_error (worst of 10 samples) | ≤ 25 ps | 25.8, missed | 39.2, missed | 18.0 | pump, transistors (extracted pumps) |
+| spur (worst of 10 samples) | ≤ -42 dBc (stretch -45) | -55.4 | -51.7 | -59.0 | pump, transistors (extracted pumps) |
 | pump_offset (worst of vint 0.35, 0.6, 0.85 V) | ≤ 10 ps | 2.0 | 6.1 | 4.1 | charge, extracted pumps |
 | pumps' area (LVS) | | 166,414 µm² (318 × 523 µm) | | | signoff/pumps.toml, drawn cell |
 | divider (miscounts at 5.72 GHz) | 0 | 0 | 8, missed | 0 | div, transistors |
 | duty | ≤ 3 % | 0.09 | 0.28 | 0.37 | out, transistors |
 | edge | ≤ 60 ps | 37.4 | 56.6 | 25.4 | out, transistors |
 | bias_startup | ≤ 5 µs | 0.82 | 0.92 | 0.75 | bias, transistors |
-| lock_start | ≥ 50 ps | 59.1 | 59.5 | 57.6 | loop, settling run (extracted pumps) |
-| lock_tt (tt), lock | ≤ 25 ps | 2.0 | 6.6 | 6.3 | loop, settling run (extracted pumps) |
-| agreement | ≤ 20 % | 6.5 | 3.6 | 21.8, missed | loop, transistor run and model (extracted pumps) |
-| power | ≤ 36 mW at tt | 14.4 | 12.7 | 16.4 | loop, transistor run (extracted pumps) |
-| wake_agreement | ≤ 20 % at tt | 11.2 | | | wake, transistors (extracted pumps) and model |
-| out_en after wake, first whole pulse at the spine | 1.5 µs | 1500.2 ns, 198.0 of 198.6 ps, 0 runts | | | wake, late run on transistors |
+| lock_start | ≥ 50 ps | 59.1 | 58.3 | 57.5 | loop, settling run (extracted pumps) |
+| lock_tt (tt), lock | ≤ 25 ps | 2.4 | 7.0 | 6.3 | loop, settling run (extracted pumps) |
+| agreement | ≤ 20 % | 7.3 | 1.0 | 20.07, missed | loop, transistor run and model (extracted pumps) |
+| power | ≤ 36 mW at tt | 14.6 | | | loop, transistor run (extracted pumps) |
+| wake_agreement | ≤ 20 % at tt | 8.4 | | | wake, transistors (extracted pumps) and model |
+| out_en after wake, first whole pulse at the spine | 1.5 µs | 1500.2 ns, 197.9 of 198.5 ps, 0 runts of 53 | | | wake, late run on transistors |
 | logic_bench, logic_cases | 0 failures, ≥ 8 cases | 0 of 19 | | | logic, RTL against the model |
 | reset_unknowns, reset_checked | 0 unknown, ≥ 20 checked | 0 of 30 | | | reset, RTL |
 | setup_slow, hold_slow (ns) | ≥ 0 | 0.833, 0.176 | | | flow, routed CTRL with the flow's SPEF, 5% derate |
@@ -79,29 +78,33 @@ same corner in the same run, or CTRL's RTL in Icarus. Figures that miss their li
 | reset_values (own row) | 0 | 0 | | | reset, RTL |
 | loop_count (own row) | 25 | 25 | 25 | 25 | loop, transistor run (extracted pumps) |
 | loop_sign (own row) | 1 | 1 | 1 | 1 | loop, transistor run (extracted pumps) |
-| loop_tau (own row) | ≤ 10 % | 12.5, missed | 0.7 | 25.3, missed | loop, settling run and model (extracted pumps) |
-| loop_iterations (own row) | ≤ 133000 | 110321 | 93812 | 122160 | loop, transistor run (extracted pumps) |
+| loop_tau (own row) | ≤ 10 % | 16.5, missed | 24.1, missed | not measured | loop, settling run and model (extracted pumps) |
+| loop_iterations (own row) | ≤ 133000 | 110700 | 93723 | 122259 | loop, transistor run (extracted pumps) |
 
-The drawing moved these figures at slow. Before it, the pump bench on the schematic gave a worst static phase
-error of 41.4 ps and a spur of -59.5 dBc over its 10 samples, and the charge bench on the schematic gave
-2.1 ps; on the extracted pumps they read 39.2 ps, -55.7 dBc and 6.1 ps. The drawn CPP delivers 0.66 to 0.75 of
-its held current per second of phase error (0.83 to 0.87 on the schematic), because its sink and source nodes
-still carry about 48 fF of wiring each, and the loop's damping falls with it: the model's peaking at fast rose
-from 1.35 to 1.85 dB and its jitter estimate at slow from 1.38 to 1.60 ps.
+Two changes set these figures. The drawing first moved them: before it, the pump bench on the schematic gave
+a worst static phase error of 41.4 ps and a spur of -59.5 dBc at slow, and the charge bench 2.1 ps; on the
+extracted pumps they read 39.2 ps, -55.7 dBc and 6.1 ps. The drawn CPP delivers 0.66 to 0.75 of its held
+current per second of phase error (0.83 to 0.87 on the schematic), because its sink and source nodes still
+carry about 48 fF of wiring each, so the loop's damping fell with it: peaking at fast rose from 1.35 to
+1.85 dB and jitter at slow from 1.38 to 1.60 ps. CPP's reference then went from 25 to 44 µA and Rp from 36 to
+24.7 kohm, which brought peaking to 1.18 dB at fast and jitter to 1.19 ps at slow, raised the bandwidth by
+0.4 to 0.5 MHz, and moved the spur at slow to -51.7 dBc, since CPP's larger pulses ripple vprop more. At fast
+the transistor run ends 20 cycles above the model, and about half of that gap is the loop's static error there
+(5.9 ps in the settling run), which the model, with UP and DN matched, does not hold; the settling run's
+tail at fast holds no exponential, so loop_tau is not measured there.
 
 Other figures of the same run:
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| band, icp and lock vint that calibration chose at N = 25 | 18, 5, 0.588 V | 19, 6, 0.540 V | 15, 5, 0.597 V | model |
-| the same at N = 26 | 11, 5, 0.609 V | 13, 7, 0.587 V | 7, 5, 0.624 V | model |
-| settling run: drift of the last 20 cycles (ps) | -0.11 | 0.55 | 0.60 | loop |
-| settling run: tail time constant, the model's (ns) | 263, 300 | 292, 290 | 98, 130 | loop |
-| step halving, settling run and transistor run (ns) | 50.1, 49.4 | 52.1, 48.0 | 56.3, 55.6 | loop |
-| Kvi, Kvp at the loop's band (MHz/V) | 174, 155 | 196, 153 | 160, 146 | loop |
-| whole deck against the oscillator alone (MHz) | +2.6 | +1.3 | +4.0 | loop |
-| CPU of the loop bench (s), settling run and transistor run inside it | 2316: 1050, 772 | 2073: 991, 654 | 2410: 993, 779 | loop |
-| CPU of the model bench at the corner (s) | 330 | 301 | 370 | model |
+| band, icp and lock vint that calibration chose at N = 25 | 18, 5, 0.589 V | 19, 6, 0.540 V | 15, 5, 0.598 V | model |
+| the same at N = 26 | 11, 6, 0.609 V | 13, 7, 0.587 V | 7, 5, 0.624 V | model |
+| settling run: drift of the last 20 cycles (ps) | 0.59 | 0.12 | -0.25 | loop |
+| settling run: tail time constant, the model's (ns) | 327, 392 | 450, 363 | none, 226 | loop |
+| step halving, settling run and transistor run (ns) | 38.2, 35.2 | 45.3, 37.4 | 43.0, 38.0 | loop |
+| Kvi, Kvp at the loop's band (MHz/V) | 177, 154 | 197, 153 | 166, 145 | loop |
+| whole deck against the oscillator alone (MHz) | +2.6 | +1.3 | +4.2 | loop |
+| CPU of the loop bench (s), settling run and transistor run inside it | 3441: 2192, 1569 | 3052: 2105, 1374 | 3547: 2091, 1649 | loop |
 
 ### How the rows are made
 
@@ -146,6 +149,9 @@ parasitics, one corner loaded at a time, under the flow's 5% derate, which it re
 counts the router's DRC, antenna and unrouted-net violations. The flow runs inside the bench, beside the
 other benches.
 
+The three plots below come from the tt runs of the CI run of c455e0f (`make plots`): the vco bench's tuning
+curves, the loop bench's settling and transistor runs, and the model bench's phase noise by source.
+
 ![Tuning curves at tt](doc/tuning.png)
 
 ![Closed loop at tt](doc/lock.png)
@@ -167,13 +173,12 @@ the attempts made, and `.ci/run` prints that list at its end. As they stand:
 | item | state |
 |---|---|
 | divider | 8 of 16 ratios miscount at 5.72 GHz at slow; four designs reached 3.2 to 5.6 GHz there |
-| static_phase_error | 25.7 ps at tt and 39.2 ps at slow, from the kit flip-flops' mismatch and the pumps' own; phase flops of the project's own met 25 ps in every sample that ran but lowered CPP's charge gain and found no operating point in some samples |
-| peaking, jitter | 1.85 dB at fast and 1.60 ps at slow on the extracted pumps; CPP's reference at 44 uA with Rp at 24.7 kohm meets both in the model and waits for a loop bench run |
-| agreement, loop_tau | the model and the transistor pumps disagree on the step response at fast and on the settling run's tail at tt and fast |
+| static_phase_error | 25.8 ps at tt and 39.2 ps at slow, from the kit flip-flops' mismatch and the pumps' own; phase flops of the project's own met 25 ps in every sample that ran but lowered CPP's charge gain and found no operating point in some samples |
+| agreement, loop_tau | 20.07% at fast, about half of it the loop's static error there, which the model does not hold; the settling run's tail and the model's time constant differ by 16.5% at tt and 24.1% at slow, and the tail at fast holds no exponential |
 | wake offset | the wake agreement is met, but the oscillator woken from standby runs 8.3 MHz above the lock point that the open run trims vint to |
 | drift_high | at slow the band chosen at 27 °C for 5.2 GHz needs vint above the window at -40 and 125 °C |
-| crossings, sweeps | the crossings found the divider and the static error out at ss, and the pump bench unable to set vint at ff, 125 °C and 1.14 V; the longer sweeps ran in part |
-| CI time | the whole CI takes about an hour on 8 cores against the 30 minutes aimed at, because of the wake run and the extracted pumps |
+| crossings, sweeps | the crossings (run before the damping change) found the divider and the static error out at ss, and the pump bench unable to set vint at ff, 125 °C and 1.14 V; the pump sweep's 100 samples at slow put 35 over 25 ps; the settling sweep from 0.85 V did not settle within its 450 cycles at slow and stopped at fast on trapezoidal integration (`doc/sweeps.md`) |
+| CI time | the whole CI took 99 minutes on 8 cores and 420 CPU-minutes, against the 30 minutes and 200 CPU-minutes aimed at, mostly the loop bench's settling runs, the wake run and the extracted pumps |
 
 ## Sign-off
 
@@ -199,11 +204,10 @@ make loop
 machine has none), then runs `make test`. Make builds a Python environment under `build/venv` from
 `requirements.txt` the first time it needs one. `make test` runs the unit tests, lints and synthesises CTRL,
 runs `signoff run` on every configuration in `signoff/`, and prints the minutes of each bench, and
-`.ci/run` then prints the open items. The run of e48397d took about 38 minutes on 8 cores, and it failed only
-on agreement at fast, which `signoff/pending` now lists. The run of da60491, with the flow and the wake bench,
-takes about an hour; it lost two pump-bench samples at slow to a transient that stopped at its first step,
-which the pump bench's 1 ps print step has since mended (`signoff sim` of the pump bench at every corner then
-measured every sample). Other targets:
+`.ci/run` then prints the open items. The run of c455e0f took 5925 s (99 minutes) on 8 cores and 420
+CPU-minutes, with the longer sweeps running beside it for most of that time; it ended SIGNOFF OPEN for
+`nitka` (36 of 41 rows met, every other one in `signoff/pending`) and SIGNOFF PASS for `pumps`. Other
+targets:
 
 | target | what it does |
 |---|---|
@@ -217,7 +221,7 @@ measured every sample). Other targets:
 | `make unit` | the unit tests of the measurement code and the model |
 | `make test` | unit tests, `make rtl`, then `signoff run` on every configuration |
 | `make params` | the logic bench's parameter sets from the last model bench runs at tt, slow and fast |
-| `make plots` | the PNG plots of this page from the last tt runs |
+| `make plots RUN='CI run of 1a2b3c4'` | the PNG plots of this page from the last tt runs, naming the run |
 | `make filter-noise` | the oscillator's phase noise by source with the filter as built and detuned, at tt |
 | `make flow` | CTRL through the PDK's OpenROAD flow, into `build/flow` |
 | `make wake` | the wake bench at tt |

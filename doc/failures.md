@@ -164,7 +164,7 @@ schematic, and the logic's from the logic bench in Icarus.
 | CTRL's detailed routing took 17 of the flow's 21 CPU-minutes | at 40% utilisation the router's first pass left 1222 Metal2 spacing and short violations between neighbouring pins | 35% utilisation and placement density 0.45 (924 CPU-s in the router); still about twice the plan's share, listed |
 | The flow bench read the fast corner's early derate as 4.999% | the timer's 6-digit reports round a 0.17 ns removal path | the derate is rounded to 0.01% |
 | The flow bench failed when given a relative flow folder | openroad runs in its own work folder | the path is resolved first |
-| The flow bench gave no figure in the CI run of da60491, where `signoff sim` of the bench alone had given every figure | under `make test` the kit's flow makefile inherited the sign-off's parallel job server and asked for the floorplan's and global route's .sdc files, which no rule makes, before the steps that write them had run | the kit's makefile runs with -j1; `make -k -j3 flow` then ran the flow through |
+| The flow bench gave no figure in the CI run of da60491, where `signoff sim` of the bench alone had given every figure | under `make test` the kit's flow makefile inherited the sign-off's parallel job server and asked for the floorplan's and global route's .sdc files, which no rule makes, before the steps that write them had run | the kit's makefile runs with -j1; `make -k -j3 flow` and the CI run of c455e0f then ran the flow through |
 
 ## Crossings and faults
 

@@ -85,9 +85,12 @@ test: unit rtl signoff
 params: $(PYTHON)
 	$(PYTHON) tools/params.py build/signoff tests/cases
 
+# the plots and the datasheet name the run that made their figures
+NEED_RUN = test -n "$(RUN)" || { echo "RUN is not set, for example RUN='CI run of 1a2b3c4'"; exit 1; }
+
 # README plots from the last tt runs of the vco, loop and model benches; RUN names that run
 plots: $(PYTHON)
-	test -n "$(RUN)" || { echo "RUN is not set, for example RUN='CI run of 1a2b3c4'"; exit 1; }
+	$(NEED_RUN)
 	$(PYTHON) tools/plots.py build/signoff doc "$(RUN)"
 
 # longer sweeps outside CI, whose results doc/sweeps.md records
@@ -113,7 +116,7 @@ sweep-pump: $(PYTHON)
 
 # the datasheet from the last whole run of every configuration; RUN names that run
 datasheet: $(PYTHON)
-	test -n "$(RUN)" || { echo "RUN is not set, for example RUN='CI run of 1a2b3c4'"; exit 1; }
+	$(NEED_RUN)
 	$(PYTHON) tools/datasheet.py build/signoff "$(RUN)" doc/datasheet.md
 
 # oscillator phase noise by source with the tail filter as built and detuned, at tt

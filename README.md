@@ -89,7 +89,8 @@ carry about 48 fF of wiring each, so the loop's damping fell with it: peaking at
 1.85 dB and jitter at slow from 1.38 to 1.60 ps. CPP's reference then went from 25 to 44 µA and Rp from 36 to
 24.7 kohm, which brought peaking to 1.18 dB at fast and jitter to 1.19 ps at slow, raised the bandwidth by
 0.4 to 0.5 MHz, and moved the spur at slow to -51.7 dBc, since CPP's larger pulses ripple vprop more. At fast
-the transistor run ends 20 cycles above the model, and about half of that gap is the loop's static error there
+the transistor run's error after its 20 cycles is 12.5 ps against the model's 1.2 ps, and about half of the
+largest gap is the loop's static error there
 (5.9 ps in the settling run), which the model, with UP and DN matched, does not hold; the settling run's
 tail at fast holds no exponential, so loop_tau is not measured there.
 

@@ -46,7 +46,7 @@ class Values(unittest.TestCase):
         self.assertIn("| band_overlap | ≥ 20 % | 40.2 | no value | 50.1 | vco | schematic |", lines)
 
     def test_the_benches_that_hold_the_drawn_pumps(self):
-        benches = datasheet.extracted_benches(datasheet.ROOT / "signoff" / "nitka.toml")
+        benches = datasheet.extracted_benches(datasheet.read_toml(datasheet.ROOT / "signoff" / "nitka.toml"))
         self.assertTrue({"loop", "model", "pump", "wake"} <= benches)
         self.assertFalse({"div", "out", "flow"} & benches)
 

@@ -70,17 +70,15 @@ def read_toml(path):
         raise DatasheetError(f"{path}: {error}") from error
 
 
-def rows_of(config):
+def rows_of(data):
     """Every [[spec]] row of a configuration and its included limits, in file order, limits first."""
-    data = read_toml(config)
     included = read_toml(ROOT / data["include"]) if "include" in data else {}
     return included.get("spec", []) + data.get("spec", [])
 
 
-def extracted_benches(config):
+def extracted_benches(data):
     """The benches of a configuration that simulate a drawn cell's extraction, which signoff's values.csv
     marks as the schematic, since the rest of their deck is."""
-    data = read_toml(config)
     drawn = {cell["name"] for cell in data.get("cell", []) if "extracted" in cell}
     return {bench["name"] for bench in data.get("bench", [])
             if drawn & set([bench["cell"]] if isinstance(bench.get("cell"), str) else bench.get("cell", []))}
@@ -280,8 +278,8 @@ def main(argv=None):
     for config in CONFIGS:
         print(f"reading {config}")
         values = read_values(Path(args.signoff) / config / "spec" / "values.csv")
-        path = ROOT / "signoff" / f"{config}.toml"
-        text += [f"### {config}", ""] + row_table(rows_of(path), values, extracted_benches(path)) + [""]
+        data = read_toml(ROOT / "signoff" / f"{config}.toml")
+        text += [f"### {config}", ""] + row_table(rows_of(data), values, extracted_benches(data)) + [""]
 
     from benches import flow
 

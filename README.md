@@ -150,6 +150,12 @@ parasitics, one corner loaded at a time, under the flow's 5% derate, which it re
 counts the router's DRC, antenna and unrouted-net violations. The flow runs inside the bench, beside the
 other benches.
 
+A reset clears vco_en and out_en in the same instant, so the core clock stops with the oscillator rather than
+at OUTDIV's retimed gate. The stop bench (`stop`) runs the oscillator with its buffers and the bias, OUTDIV,
+OUTDRV and the spine, and drops both enables together at three phases a third of a core period apart. Every
+pulse at the spine's far end that ends after the drop must be at least 90% of a half-period wide and reach 80%
+of the supply, and the spine must then settle outside 20 to 80% of it.
+
 The three plots below come from the tt runs of the CI run of c455e0f (`make plots`): the vco bench's tuning
 curves, the loop bench's settling and transistor runs, and the model bench's phase noise by source.
 
@@ -214,7 +220,7 @@ targets:
 |---|---|
 | `make loop` | the loop bench at `CORNER` (default tt): settling run and transistor run |
 | `make model`, `make pump` | the model bench or the pump bench at `CORNER` |
-| `make vco`, `make div`, `make out`, `make bias`, `make drift` | one block bench at `CORNER` |
+| `make vco`, `make div`, `make out`, `make stop`, `make bias`, `make drift` | one block bench at `CORNER` |
 | `make logic`, `make reset` | the logic bench and the reset test, in Icarus |
 | `make rtl` | CTRL through Icarus, Verilator's lint and Yosys synthesis |
 | `make layout` | the drawn pumps' GDS, its extraction and the merged netlist, under `build/layout` |

@@ -299,10 +299,10 @@ Xw_vprop vprop 0 cparasitic c=20f
 Xw_vint vint 0 cparasitic c=20f
 
 * Set vint through a resistor, not by .ic, because the transient's operating point often failed with
-* vint forced. The idle integral pump pulls vint by up to 2.5 nA, so the resistor must be well under
-* 1 Gohm. At 100 kohm vint sits within 0.3 mV, and the 5 us time constant on Ci leaves the cycles alone.
+* vint forced. The idle integral pump pulls vint by up to 85 nA at ff, 125 C and 1.14 V, so at 10 kohm
+* vint sits within 0.9 mV, and the 0.5 us time constant on Ci still leaves the cycles alone.
 Vint_set vint_set 0 {vints[0]:.4f}
-Rint_set vint_set vint 1e5
+Rint_set vint_set vint 1e4
 {TRAN_OPTIONS}
 .control
 set wr_singlescale

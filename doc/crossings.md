@@ -41,9 +41,11 @@ samples, since `--samples 0` leaves out both of its rows.
 
 ## Results
 
-Every figure below comes from one run of `make crossings` on a clean export of commit da150c3. The PFD and the
-bias were being changed at that time, so the pump, charge, vco and bias figures may move after it. Figures
-that miss their limit are marked.
+Every figure below comes from one run of `make crossings` on a copy of commit e6dea0a, whose blocks are those
+of the CI run of c455e0f, except the pump bench at fast_hot. That crossing ran again with
+`signoff sim crossings/nitka.toml pump --corner fast_hot` on commit a1dc8b3, once the pump bench set vint
+through 10 kohm (see below). The vco, div, out, bias and charge figures equal those of the first crossings
+run (commit da150c3) to the digits shown. Figures that miss their limit are marked.
 
 | row | limit | slow_cold | fast_hot | fast_wcs | slow_bcs | bench, source |
 |---|---|---|---|---|---|---|
@@ -55,8 +57,8 @@ that miss their limit are marked.
 | edge | ≤ 60 ps | 49.3 | 35.5 | 29.2 | 48.9 | out, schematic |
 | core_clock_runts | 0 of ≥ 60 | 0 of 74 | 0 of 74 | 0 of 74 | 0 of 74 | out, schematic |
 | bias_startup | ≤ 5 µs | 0.85 | 0.87 | 0.84 | 0.94 | bias, schematic |
-| static_phase_error (worst sample) | ≤ 25 ps | 45.7 of 9 samples, missed | not measured | 20.0 of 9 samples | 36.7, missed | pump, extracted pumps |
-| spur (worst sample) | ≤ -42 dBc | -55.3 of 9 samples | not measured | -62.8 of 9 samples | -54.4 | pump, extracted pumps |
+| static_phase_error (worst of 10 samples) | ≤ 25 ps | 45.3, missed | 27.7, missed | 20.0 | 37.0, missed | pump, extracted pumps |
+| spur (worst of 10 samples) | ≤ -42 dBc | -51.5 | -56.5 | -59.8 | -50.7 | pump, extracted pumps |
 | pump_offset | ≤ 10 ps | 9.67 | 2.96 | 4.19 | 6.16 | charge, extracted pumps |
 
 Other figures of the same run:
@@ -75,22 +77,20 @@ the slow corner (8). Neither the cold end nor the fast passives cure the chain's
 the row stands in the open items as divider. Its release latency reads -445 ps at slow_cold, because the first
 edge already came before 16 input cycles had passed.
 
-The pump bench measured no sample at fast_hot. It sets vint through 100 kohm, and at ff, 125 °C and 1.14 V
-vint sat at 0.343 to 0.344 V against 0.350 V in every sample, outside the bench's 2 mV tolerance, so the
-static phase error and spur at that crossing are unknown. The current meter at CPI's output shows why. At the
-operating point the idle integral pump sinks 61 to 65 nA from vint at 0.35 V and 80 to 85 nA at 0.85 V. The
-bench expects up to 2.5 nA, and its tolerance admits 20 nA. In sample 1 the same meter reads 4.5 nA at
-slow_bcs and about 1 nA or less at the cold crossings. In lock that current costs under 1 ps of static phase
-error, at the 0.41 fC a picosecond that CPI delivered there, so it is the bench's vint setting that breaks.
-What the same leakage does to vint in hold was not run here.
+The static phase error misses at slow_cold (45.3 ps), slow_bcs (37.0 ps) and fast_hot (27.7 ps, one sample of
+10), as it does at the slow corner, where the open items trace it to the mismatch of the PFD's flip-flops and
+the pumps. The spur is 3 to 4 dB higher than in the first crossings run at every crossing, as at the
+sign-off corners, since CPP's reference rose from 25 to 44 µA between the two runs.
 
-At slow_cold and fast_wcs, mismatch sample 2 of the pump bench found no operating point. ngspice stopped at
-the first time point on node `xbias.enb` with KLU and again with gmin stepping, so each row there covers 9 of
-the 10 samples. Both crossings are at -40 °C, and at slow_cold most of the other samples needed the second try
-as well.
+In the first crossings run the pump bench measured no sample at fast_hot. It set vint through 100 kohm, and at
+ff, 125 °C and 1.14 V the idle integral pump sinks 61 to 65 nA from vint at 0.35 V and 80 to 85 nA at 0.85 V,
+so vint sat at 0.343 to 0.344 V against 0.350 V, outside the bench's 2 mV tolerance. The bench now sets vint
+through 10 kohm, which holds it within 0.9 mV there, and the resistor's current does not pass the meter on
+which the charge is read. In lock that current costs under 1 ps of static phase error. In hold the pumps are
+off, and the model bench's relock run at ff and 125 °C reads -23.6 pA into vint (CI run of c455e0f).
 
-The static phase error misses at slow_cold (45.7 ps) and slow_bcs (36.7 ps), as it does at the slow corner,
-where the open items trace it to the mismatch of the PFD's flip-flops.
+In the first crossings run, mismatch sample 2 found no operating point at slow_cold and fast_wcs. In this run
+every sample at every crossing ran.
 
 The charge bench meets pump_offset at slow_cold by 0.33 ps. There CPI's DN current alone at vint 0.6 V is 17%
 below UP, while at the other crossings the two agree within 3%.

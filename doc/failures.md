@@ -63,6 +63,9 @@ schematic, and the logic's from the logic bench in Icarus.
 | out stuck at mid-supply at slow | a 1 um pull-down left out floating | 1.6 um pull-down |
 | Cell 2 missed clock edges at slow above 4.8 GHz | A of cell 1 is high for about 130 ps there, and cell 1's y stack node was not precharged, so y drooped and A floated at 0.3 to 0.45 V | stack node precharged, cell 2's first clock inverter moved into cell 1 and skewed towards its rise |
 | At slow the chain counts only up to 5.6 GHz, 8 of 16 ratios wrong at 5.72 GHz | the modulus loop (input edge, A of cell 1, two inverters, cell 2's clock, yb, s1, x of cell 1) takes about 350 ps and must close within two input periods | not fixed; four designs reached 3.2, 4.4, 4.8 and 5.6 GHz at slow, and a shorter loop needs another topology |
+| A fifth divider, with cell 1's modulus registered on the rising edge of A and the swallow one cycle of A later, counted 0 at tt and fast but 14 to 16 of 16 ratios wrong at slow from 5.0 to 5.72 GHz, and right only at 4.6 GHz there | the register met its timing, but the swallow now held x low past the next edge until w cleared, which u did only to 0.6 to 0.7 V at 5.72 GHz; the register's clock buffer on A narrowed A's high phase after a swallow from 140 to 130 ps at slow, and cell 2 missed it | not kept; cell 1's recovery after a swallow and cell 2's shortest clock pulse also limit the chain near 5.6 GHz at slow |
+| The fifth divider's register output, floating while A was low, rose to 1.5 V | the keeper's precharge coupled into it through the output PMOS | output taken through a static inverter |
+| Clocking that register from A directly, or widening u's pull-up, stopped cell 1 at slow even without a swallow | each fF on A delays the fall of x, which already comes within a few ps of the next edge at 5.72 GHz | a clock buffer of its own, with the least load on A |
 | PFD UP and DN widths differed by 23 ps at zero offset | RESET_B to Q of the kit flip-flop depends on its clock state, and fb's short pulse ended during reset | both inputs shaped into equal short clock pulses that end before reset |
 | PFD on-time 0.52 ns at tt | three delay inverters and a heavily loaded Q | one inverter, Q drives one inv_2, 0.42 ns |
 | -3.1 fC a cycle with the UP drivers fed from Q_N | Q_N and Q pulse widths differ inside the flop | every driver fed from Q |

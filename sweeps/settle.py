@@ -5,6 +5,7 @@ import importlib.util
 import json
 import math
 import os
+import re
 import sys
 import threading
 from pathlib import Path
@@ -20,14 +21,15 @@ loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
 
 STARTS = {"low": characterise.VINT_WINDOW[0], "high": characterise.VINT_WINDOW[1]}
-# The model, from the top of the window at slow, first stayed within 10 ps after 363 cycles, the
-# longest of the three corners, with the parameter sets before the damping change; with CPP's reference
-# at 44 uA and Rp at 24.7 kohm it needs 399 there, and the transistors from 0.85 V at slow were still
-# 10 to 11.6 ps off after 450 (sweeps record), so the count is to be sized again.
-CYCLES = 450
+# Each run lasts the model's own cycles to within 10 ps from the same start, times MARGIN. The settling
+# run's tail has been up to 24% slower than the model's (450 against 363 ns at slow in the CI run of
+# c455e0f), and 450 cycles from 0.85 V at slow, 13% over the model's 399, ended 10 to 11.6 ps off.
+MARGIN = 1.3
+MODEL_CYCLES = 2000
 LOCK_WINDOW = 10e-12
 LAST = 10
 START_TOLERANCE = 5e-3
+METHOD = re.compile(r"^(\.options\b[^\n]*?\bmethod=)trap\b", re.M | re.I)
 
 
 # Measurements
@@ -103,6 +105,20 @@ def model_settling(params, n, band, icp, vint, first_error, cycles):
     return ref, fb - ref, period
 
 
+def sized_cycles(params, band, start, margin=MARGIN):
+    """Reference cycles for a settling run from start: the model's cycles to within 10 ps from the same
+    vint and step, times margin, and never fewer than LAST more than the model's."""
+    if not margin >= 1:
+        raise measure.MeasureError(f"a margin of {margin} would end the run before the model settles")
+    ref, errors, period = model_settling(params, loop.N, band, loop.ICP_CODE, start, loop.STEP, MODEL_CYCLES)
+    try:
+        settled = lock_time(ref, wrapped(errors, period), ref[0])
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"the model from vint {start:.2f} V: {error}") from None
+    needed = int(round(settled / period)) + 1
+    return max(math.ceil(margin * needed), needed + LAST)
+
+
 # Runs
 
 class Measurement(threading.Thread):
@@ -154,6 +170,17 @@ def preset(folder, vdd, levels):
     return band, trimmed, oscillator, figures
 
 
+def with_gear(deck):
+    """The deck on gear integration.
+
+    Trapezoidal integration stopped the run from 0.85 V at fast at 264 ns, with too small a time step at
+    vprop, while the same deck on gear ran through to lock.
+    """
+    if not METHOD.search(deck):
+        raise measure.MeasureError("the settling deck names no trapezoidal method to replace")
+    return METHOD.sub(r"\1gear", deck, count=1)
+
+
 def without_klu(deck):
     """The deck on ngspice's default solver.
 
@@ -165,35 +192,37 @@ def without_klu(deck):
     return spice.KLU.sub(r"\1", deck, count=1)
 
 
-def settle_runs(folder, vdd, vcm, oscillator):
-    """One settling deck from each end of the window, side by side, with ref placed as the loop bench
-    places it (from an open run with the pumps off), and the first compared ref edge of each."""
+def settle_runs(folder, vdd, vcm, oscillator, counts):
+    """One settling deck from each start named in counts, side by side, each for its count of reference
+    cycles, with ref placed as the loop bench places it (from an open run with the pumps off), and the
+    first compared ref edge of each."""
     nominal, release, enabled = loop.timing()
     runs, firsts = {}, {}
-    for name, start in STARTS.items():
+    for name, cycles in counts.items():
+        start = STARTS[name]
         run_folder = folder / name
         stop = enabled + loop.T_REF + 1.5e-9
         deck = loop.settle_deck(vdd, start, vcm, nominal, release, stop, oscillator, pumps=False)
-        spice.run(without_klu(deck), run_folder, "settle_open")
+        spice.run(with_gear(without_klu(deck)), run_folder, "settle_open")
         time, wave = measure.read_wrdata(run_folder / "settle.txt")
         check_start(wave["v(vint)"], start)
-        compared = loop.compared_edges(time, wave["v(fb)"], vdd, enabled + 1e-9, CYCLES)
+        compared = loop.compared_edges(time, wave["v(fb)"], vdd, enabled + 1e-9, cycles)
 
         stop = compared[-1] + loop.T_REF / 2
-        print(f"settling run from vint {start:.2f} V: {CYCLES} reference cycles, ref "
+        print(f"settling run from vint {start:.2f} V: {cycles} reference cycles, ref "
               f"{loop.STEP * 1e12:.0f} ps ahead", flush=True)
         deck = loop.settle_deck(vdd, start, vcm, nominal + compared, release, stop, oscillator)
-        runs[name] = loop.Run(without_klu(deck), run_folder, "settle")
+        runs[name] = loop.Run(with_gear(without_klu(deck)), run_folder, "settle")
         runs[name].start()
         firsts[name] = compared[0]
     return runs, firsts
 
 
-def run_figures(folder, name, start, vdd, vcm, first, log):
+def run_figures(folder, name, start, vdd, vcm, first, log, cycles):
     time, wave = measure.read_wrdata(folder / name / "settle.txt")
     check_start(wave["v(vint)"], start)
     edges, errors = loop.errors_of(time, wave, vdd, first)
-    if len(errors) < CYCLES - 1:
+    if len(errors) < cycles - 1:
         raise measure.MeasureError(f"only {len(errors)} compared edges in the run from {name}")
     folded = wrapped(errors, loop.T_REF)
     vprop = wave["v(vprop)"][time >= first - loop.T_REF]
@@ -209,6 +238,7 @@ def run_figures(folder, name, start, vdd, vcm, first, log):
                "vprop_min_v": float(np.min(vprop)), "vprop_max_v": float(np.max(vprop)),
                "vprop_excursion_mv": measure.worst(vprop - vcm) * 1e3,
                "vint_end_v": float(wave["v(vint)"][-1]),
+               "cycles": len(errors),
                "cpu_s": loop.analysis_seconds(log)}
     try:
         figures["lock_ns"] = lock_time(edges, folded, edges[0]) * 1e9
@@ -218,7 +248,7 @@ def run_figures(folder, name, start, vdd, vcm, first, log):
 
 
 def model_figures(params, name, band, start, first_error):
-    ref, errors, period = model_settling(params, loop.N, band, loop.ICP_CODE, start, first_error, CYCLES)
+    ref, errors, period = model_settling(params, loop.N, band, loop.ICP_CODE, start, first_error, MODEL_CYCLES)
     figures = {"model_peak_error_ps": errors[np.argmax(np.abs(errors))] * 1e12,
                "model_slips": slipped_cycles(errors, period)}
     try:
@@ -228,12 +258,22 @@ def model_figures(params, name, band, start, first_error):
     return {f"{name}_{key}": value for key, value in figures.items()}
 
 
-def main():
+def chosen_starts(names):
+    """The starts named on the command line, in the window's order, or every start if none is named."""
+    unknown = sorted(set(names) - set(STARTS))
+    if unknown:
+        raise measure.MeasureError(f"no start named {', '.join(unknown)}; the starts are {', '.join(STARTS)}")
+    return [name for name in STARTS if name in names or not names]
+
+
+def main(names):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ["SIGNOFF_CORNER"]
-    print(f"pull-in from vint {STARTS['low']} and {STARTS['high']} V at {corner}, vdd {vdd} V, {temp} C", flush=True)
+    starts = chosen_starts(names)
+    print(f"pull-in from vint {' and '.join(str(STARTS[name]) for name in starts)} V at {corner}, "
+          f"vdd {vdd} V, {temp} C", flush=True)
 
     # measure the blocks for the model beside the preset
     measurement = Measurement(folder / "model", corner, vdd, temp)
@@ -242,43 +282,45 @@ def main():
     band, trimmed, oscillator, figures = preset(folder, vdd, levels)
     measurement.join()
     if measurement.error is not None:
-        print(f"loop model not run: {measurement.error}", flush=True)
-    else:
-        (folder / "model" / "params.json").write_text(json.dumps(measurement.params, indent=1))
+        raise measure.MeasureError(f"the loop model, which sizes the runs, was not measured: {measurement.error}")
+    (folder / "model" / "params.json").write_text(json.dumps(measurement.params, indent=1))
 
-    # settle from both ends
-    runs, firsts = settle_runs(folder, vdd, levels.vcm, oscillator)
+    # size each run from the model
+    counts = {}
+    for name in starts:
+        counts[name] = sized_cycles(measurement.params, band, STARTS[name])
+        print(f"from vint {STARTS[name]:.2f} V the run lasts {counts[name]} reference cycles", flush=True)
+
+    # settle from each start
+    runs, firsts = settle_runs(folder, vdd, levels.vcm, oscillator, counts)
     for name, run in runs.items():
         log = run.result()
         print(f"run from {name} done", flush=True)
-        figures.update(run_figures(folder, name, STARTS[name], vdd, levels.vcm, firsts[name], log))
+        figures.update(run_figures(folder, name, STARTS[name], vdd, levels.vcm, firsts[name], log, counts[name]))
 
     # the model from the same vint
-    if measurement.params is not None:
-        for name, start in STARTS.items():
-            figures.update(model_figures(measurement.params, name, band, start,
-                                         figures[f"{name}_first_error_ps"] * 1e-12))
-            if f"{name}_lock_ns" in figures and f"{name}_model_lock_ns" in figures:
-                figures[f"{name}_lock_gap_pct"] = (figures[f"{name}_lock_ns"] / figures[f"{name}_model_lock_ns"]
-                                                   - 1) * 100
+    for name in starts:
+        figures.update(model_figures(measurement.params, name, band, STARTS[name],
+                                     figures[f"{name}_first_error_ps"] * 1e-12))
+        if f"{name}_lock_ns" in figures and f"{name}_model_lock_ns" in figures:
+            figures[f"{name}_lock_gap_pct"] = (figures[f"{name}_lock_ns"] / figures[f"{name}_model_lock_ns"]
+                                               - 1) * 100
     figures["sweep_cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
     # print every figure first, so that a run that did not lock keeps the others
-    unlocked = [name for name in STARTS if f"{name}_lock_ns" not in figures]
+    unlocked = [name for name in starts if f"{name}_lock_ns" not in figures]
     if unlocked:
         raise measure.MeasureError(f"no lock within {LOCK_WINDOW * 1e12:.0f} ps from {', '.join(unlocked)}")
-    if measurement.params is None:
-        raise measure.MeasureError(f"the model's lock times not computed: {measurement.error}")
-    unlocked = [name for name in STARTS if f"{name}_model_lock_ns" not in figures]
+    unlocked = [name for name in starts if f"{name}_model_lock_ns" not in figures]
     if unlocked:
         raise measure.MeasureError(f"the model did not lock from {', '.join(unlocked)}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (spice.SimulationError, measure.MeasureError, model.ModelError, KeyError, OSError) as error:
         print(f"settling sweep failed: {error}", file=sys.stderr)
         sys.exit(1)

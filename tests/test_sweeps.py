@@ -4,6 +4,7 @@ import importlib.util
 import math
 import tempfile
 import unittest
+from unittest import mock
 from pathlib import Path
 
 import numpy as np
@@ -104,6 +105,37 @@ class WithoutKlu(unittest.TestCase):
             settle.without_klu("* deck\n.options method=trap\n")
 
 
+class Gear(unittest.TestCase):
+    def test_method_replaced(self):
+        print("settling deck on gear integration")
+        deck = "* deck\n.options method=trap minbreak=1e-13\n.tran 4e-12 1e-9\n"
+        self.assertEqual(settle.with_gear(deck), "* deck\n.options method=gear minbreak=1e-13\n.tran 4e-12 1e-9\n")
+
+    def test_loop_bench_deck(self):
+        deck = settle.with_gear(settle.without_klu(
+            ".options method=trap klu minbreak=1e-13\n.tran 4e-12 2e-6 0 4e-12\n"))
+        self.assertIn(".options method=gear minbreak=1e-13\n", deck)
+        self.assertNotIn("trap", deck)
+
+    def test_deck_without_trap_fails(self):
+        for deck in ("* deck\n.options method=gear\n", "* deck\n.options klu\n", "* method=trap\n"):
+            with self.assertRaises(MeasureError):
+                settle.with_gear(deck)
+
+
+class Starts(unittest.TestCase):
+    def test_named_starts(self):
+        print("starts named on the command line")
+        self.assertEqual(settle.chosen_starts([]), ["low", "high"])
+        self.assertEqual(settle.chosen_starts(["high"]), ["high"])
+        self.assertEqual(settle.chosen_starts(["high", "low"]), ["low", "high"])
+
+    def test_unknown_start_fails(self):
+        for names in (["middle"], ["low", "0.85"], ["High"]):
+            with self.assertRaises(MeasureError):
+                settle.chosen_starts(names)
+
+
 class WindowFit(unittest.TestCase):
     def test_known_parabola(self):
         print("tuning curve fitted over the window through the lock point")
@@ -153,6 +185,40 @@ class ModelSettling(unittest.TestCase):
             self.assertEqual(settle.slipped_cycles(errors, period), 0)
 
 
+class SizedCycles(unittest.TestCase):
+    def setUp(self):
+        self.params = model.load_params(ROOT / "tests" / "cases" / "params_tt.json")
+        self.band = 18
+        ref, errors, period = settle.model_settling(self.params, 25, self.band, 7, 0.85, 60e-12,
+                                                    settle.MODEL_CYCLES)
+        self.settled = round(settle.lock_time(ref, settle.wrapped(errors, period), ref[0]) / period) + 1
+
+    def test_model_cycles_with_margin(self):
+        print("run length from the model's settling")
+        # the model at tt needs 375 cycles from 0.85 V
+        self.assertTrue(300 < self.settled < 450, self.settled)
+        self.assertEqual(settle.sized_cycles(self.params, self.band, 0.85, margin=1.0), self.settled + settle.LAST)
+        self.assertEqual(settle.sized_cycles(self.params, self.band, 0.85, margin=2.0), 2 * self.settled)
+        self.assertEqual(settle.sized_cycles(self.params, self.band, 0.85, margin=1.3),
+                         math.ceil(1.3 * self.settled))
+
+    def test_each_start_its_own(self):
+        low = settle.sized_cycles(self.params, self.band, 0.35)
+        high = settle.sized_cycles(self.params, self.band, 0.85)
+        self.assertNotEqual(low, high)
+        self.assertEqual(high, math.ceil(settle.MARGIN * self.settled))
+
+    def test_no_margin_or_no_lock_fails(self):
+        with self.assertRaises(MeasureError):
+            settle.sized_cycles(self.params, self.band, 0.85, margin=0.5)
+        with self.assertRaises(MeasureError):
+            settle.sized_cycles(self.params, self.band, 0.85, margin=math.nan)
+        # the model is still far off after 20 cycles from 0.85 V
+        with mock.patch.object(settle, "MODEL_CYCLES", 20):
+            with self.assertRaises(MeasureError):
+                settle.sized_cycles(self.params, self.band, 0.85)
+
+
 def square_wave(edges, stop, vdd, high=2.5e-9, rise=20e-12):
     points = [(0.0, 0.0)]
     for edge in edges:
@@ -184,13 +250,13 @@ class RunFigures(unittest.TestCase):
 
     def test_known_run(self):
         print("figures of a synthetic settling run")
-        cycles = settle.CYCLES
+        cycles = 450
         errors = 300e-12 * np.exp(-np.arange(cycles) / 50)
         log = "Total analysis time (seconds) = 12.5\n"
         with tempfile.TemporaryDirectory() as name:
             folder = Path(name)
             first = self.write(folder, cycles, errors)
-            figures = settle.run_figures(folder, "low", 0.35, 1.2, 0.6, first, log)
+            figures = settle.run_figures(folder, "low", 0.35, 1.2, 0.6, first, log, cycles)
         self.assertAlmostEqual(figures["low_first_error_ps"], 300, delta=0.1)
         self.assertAlmostEqual(figures["low_peak_error_ps"], 300, delta=0.1)
         self.assertLess(figures["low_end_error_ps"], 0.1)
@@ -199,6 +265,7 @@ class RunFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["low_vprop_max_v"], 0.75, delta=5e-4)
         self.assertEqual(figures["low_slips"], 0)
         self.assertEqual(figures["low_cpu_s"], 12.5)
+        self.assertEqual(figures["low_cycles"], cycles)
 
     def test_short_or_missing_run_fails(self):
         errors = np.full(100, 5e-12)
@@ -206,20 +273,20 @@ class RunFigures(unittest.TestCase):
             folder = Path(name)
             first = self.write(folder, 100, errors)
             with self.assertRaises(MeasureError):
-                settle.run_figures(folder, "low", 0.35, 1.2, 0.6, first, "")
+                settle.run_figures(folder, "low", 0.35, 1.2, 0.6, first, "", 450)
             with self.assertRaises(MeasureError):
-                settle.run_figures(folder, "high", 0.85, 1.2, 0.6, first, "")
+                settle.run_figures(folder, "high", 0.85, 1.2, 0.6, first, "", 100)
 
     def test_run_from_another_vint_fails(self):
         print("a run whose vint did not start where the deck set it")
-        cycles = settle.CYCLES
+        cycles = 450
         errors = 300e-12 * np.exp(-np.arange(cycles) / 50)
         log = "Total analysis time (seconds) = 12.5\n"
         with tempfile.TemporaryDirectory() as name:
             folder = Path(name)
             first = self.write(folder, cycles, errors)
             with self.assertRaises(MeasureError):
-                settle.run_figures(folder, "low", 0.85, 1.2, 0.6, first, log)
+                settle.run_figures(folder, "low", 0.85, 1.2, 0.6, first, log, cycles)
 
 
 if __name__ == "__main__":

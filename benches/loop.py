@@ -39,6 +39,9 @@ TRANSISTOR_CYCLES = 20
 LAST = 10
 DRIFT_CYCLES = 20
 TAIL_START = 100
+# A tail whose time constant the fit holds only to more than 5% (one standard error) is not measured,
+# because the settling run's cycle-to-cycle scatter of 0.5 to 1 ps is as large as its slow tail.
+TAU_SPREAD = 0.05
 SIGN_CYCLES = 3
 
 PARENTS = """.include sg13g2_stdcell.spice
@@ -138,7 +141,23 @@ def tail_fit(times, values, shortest=10e-9, longest=10e-6):
     if tau > elapsed[-1]:
         raise measure.MeasureError(f"the tail's time constant ({tau * 1e9:.0f} ns) is longer than the tail "
                                    f"({elapsed[-1] * 1e9:.0f} ns), so it is not measured")
+    spread = tau_spread(elapsed, values, tau, final, amplitude)
+    if spread > TAU_SPREAD:
+        raise measure.MeasureError(f"the tail's time constant ({tau * 1e9:.0f} ns) is held only to "
+                                   f"{spread * 100:.0f}% by its scatter, so it is not measured")
     return tau, float(final), float(amplitude)
+
+
+def tau_spread(elapsed, values, tau, final, amplitude):
+    """Standard error of tau over tau, from the fit's Jacobian and the scatter about the fit."""
+    decay = np.exp(-elapsed / tau)
+    jacobian = np.column_stack((np.ones_like(elapsed), decay, amplitude * decay * elapsed / tau ** 2))
+    scatter = np.sum((values - final - amplitude * decay) ** 2) / (len(values) - 3)
+    try:
+        covariance = scatter * np.linalg.inv(jacobian.T @ jacobian)
+    except np.linalg.LinAlgError:
+        raise measure.MeasureError("the tail fit is singular") from None
+    return float(np.sqrt(max(covariance[2, 2], 0.0)) / tau)
 
 
 def halving_time(times, errors):
@@ -605,7 +624,7 @@ def main():
     # A settling run whose tail holds no time constant leaves tau_gap_pct unprinted, so that its row
     # fails while the lock rows keep the run's other figures.
     if "tail_tau_ns" not in figures:
-        print("tau_gap_pct not measured: the settling run's tail gave no slow time constant", flush=True)
+        print("tau_gap_pct not measured: the settling run's tail gave no slow time constant that it holds", flush=True)
     if missing is not None:
         raise measure.MeasureError(f"agreement and model_tau_ns not measured: {missing}")
 

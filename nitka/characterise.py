@@ -614,6 +614,11 @@ PFD_ENABLE = 0.1e-9
 FIRST_FALL = 0.5e-9
 PRE_PULSE = 0.5e-9
 PULSE_MAX_STEP = 100e-12
+OFFSET_POINTS = (-5e-12, 10e-12)
+OFFSET_CYCLES = 16
+OFFSET_COUNTED = 8
+FB_DRIVER_DELAY = 150e-12
+DELAY_CYCLES = 2
 
 
 def clock_driver(name, vdd, transitions):
@@ -765,6 +770,154 @@ def pump_pulses(folder, vdd, levels, c_vprop):
     return result
 
 
+def cycle_charges(time, wave, vdd, rises, indices):
+    """Error at the PFD and the charges into vprop and vint of each cycle in indices, each counted from
+    half a period before its rising ref edge to half a period after it."""
+    level = vdd / 2
+    ref = waves.crossings(time, wave["v(ref)"], level)
+    fb = waves.crossings(time, wave["v(fb)"], level)
+    rows = []
+    for index in indices:
+        start, end = rises[index] - REF_PERIOD / 2, rises[index] + REF_PERIOD / 2
+        ref_edge = ref[(ref > start) & (ref < end)]
+        fb_edge = fb[(fb > start) & (fb < end)]
+        if len(ref_edge) != 1 or len(fb_edge) != 1:
+            raise waves.MeasureError(f"cycle {index} does not hold one ref and one fb edge")
+        rows.append((fb_edge[0] - ref_edge[0], window_charge(time, wave["i(vprop_meter)"], start, end),
+                     window_charge(time, wave["i(vint_meter)"], start, end)))
+    return np.array(rows)
+
+
+def null_point(errors, proportional, integral):
+    """Error at which CPI's charge a cycle crosses zero, and CPP's charge a cycle there, by a line
+    through the (error, charge) points."""
+    errors = np.asarray(errors, dtype=float)
+    proportional = np.asarray(proportional, dtype=float)
+    integral = np.asarray(integral, dtype=float)
+    if not errors.shape == proportional.shape == integral.shape or errors.size < 2:
+        raise waves.MeasureError("need both charges at each of two errors or more")
+    values = np.concatenate((errors, proportional, integral))
+    if not np.all(np.isfinite(values)) or np.ptp(errors) <= 0:
+        raise waves.MeasureError("errors must be finite and differ")
+    slope, intercept = np.polyfit(errors, integral, 1)
+    if not slope > 0:
+        raise waves.MeasureError(f"CPI's charge falls as fb lags ({slope:.3g} A)")
+    null = -intercept / slope
+    return float(null), float(np.polyval(np.polyfit(errors, proportional, 1), null))
+
+
+def fb_driver():
+    """The divider's output stages (its Xpo and Xno devices), from mark to fb."""
+    lines = []
+    for line in (ROOT / "blocks" / "div.sp").read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and re.fullmatch(r"X[pn]o\d+", fields[0]):
+            nodes = {"out": "fb", "vdd": "vdd", "vss": "0", "mark": "mark"}
+            ports = [nodes.get(node, f"driver_{node}") for node in fields[1:5]]
+            lines.append(" ".join([f"{fields[0]}_driver"] + ports + fields[5:]))
+    if len(lines) < 4 or len(lines) % 2 or not any(" fb " in line for line in lines):
+        raise waves.MeasureError(f"the divider's fb driver has {len(lines)} devices, none of them driving fb")
+    return "\n".join(lines)
+
+
+def source_wave(transitions, vdd):
+    points = [(0.0, vdd)]
+    for time, high in transitions:
+        before, after = (0.0, vdd) if high else (vdd, 0.0)
+        points += [(time - EDGE / 2, before), (time + EDGE / 2, after)]
+    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
+
+
+def null_deck(vdd, levels, c_vprop, ref_edges, fb_edges, stop, vint, delay=FB_DRIVER_DELAY):
+    """PFD, pumps and filter with ref from a 100 ohm source and fb through the divider's own output
+    stages, as the PFD sees them in the IP, each mark edge delay ahead of its fb edge."""
+    mark = [(time - delay, high) for time, high in fb_edges]
+    return f"""* PFD and pumps at the lock point
+{spice.includes()}.include sg13g2_stdcell.spice
+Vdd vdd 0 {vdd}
+Xbias vdd ivco icpp icpi iout vcm vvar vmid vlo vhi vdd 0 bias
+XLvco ivco ivco vdd vdd sg13_lv_pmos w=12u l=0.3u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+XLout iout iout vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vref_source ref_source 0 PWL({source_wave(ref_edges, vdd)})
+Rref ref_source ref 100
+* the divider's release gates on ref, 2.5 um of gate width
+Xw_release ref 0 cparasitic c=6f
+Vmark_source mark_source 0 PWL({source_wave(mark, vdd)})
+Rmark mark_source mark {SOURCE_OHMS:g}
+{fb_driver()}
+{top_wires("fb", "fb")}
+Xclk100 ref 0 clk100 vdd 0 div2
+Xfb100 fb 0 fb100 vdd 0 div2
+Vpfd_en pfd_en_source 0 PWL(0 0 {PFD_ENABLE:.4e} 0 {PFD_ENABLE + EDGE:.4e} {vdd})
+Xpfd_en_1 pfd_en_b pfd_en_source vdd 0 sg13g2_inv_1
+Xpfd_en_2 pfd_en pfd_en_b vdd 0 sg13g2_inv_1
+{bits(NOMINAL_ICP, 4, 'icp', vdd)}
+Vhold hold 0 0
+Vpre0 pre0 0 0
+Vpre1 pre1 0 0
+Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
+{top_wires("up", "up")}
+{top_wires("upb", "upb")}
+{top_wires("dn", "dn")}
+{top_wires("dnb", "dnb")}
+Xpumps up upb dn dnb vdd icp0 icp1 icp2 icp3 hold pre0 pre1 vmid vlo vhi icpp icpi vprop_pump vint_pump vdd 0 pumps
+Vprop_meter vprop_pump vprop 0
+Vint_meter vint_pump vint 0
+Xlf vprop vint vcm 0 lf
+{top_wires("vprop", "vprop")}
+{top_wires("vint", "vint")}
+Xw_oscillator vprop 0 cparasitic c={c_vprop:.4e}
+.ic v(vint)={vint:.5f} v(vprop)={levels.vcm:.5f}
+.options method=trap klu minbreak=1e-13 reltol=1e-3 trtol=1
+.control
+set wr_singlescale
+set wr_vecnames
+tran 4p {stop:.4e} 0 {PULSE_MAX_STEP:.0e}
+wrdata null.txt v(ref) v(fb) v(up) v(dn) i(vprop_meter) i(vint_meter)
+.endc
+.end
+"""
+
+
+def pump_null(folder, vdd, levels, c_vprop, vint):
+    """The error at which CPI's charge a cycle is zero with vint at the lock point, and CPP's mean current
+    there.
+
+    This is where the loop settles and what it holds on vprop through Rp. The PFD runs OFFSET_CYCLES
+    cycles at each offset in OFFSET_POINTS, and the last OFFSET_COUNTED of them are counted. Note that
+    CPI's charge a cycle still creeps by about 0.05 fC a cycle there (tt), so the null depends a little on
+    these counts: at tt, cycles 9 to 16 of each point put it 0.3 ps above cycles 17 to 24.
+    """
+    # time the divider's output stages first, so that the offsets fall about the null
+    ref_edges, fb_edges, rises = pulse_schedule([0.0] * DELAY_CYCLES)
+    stop = rises[-1] + REF_PERIOD / 2 + EDGE
+    spice.run_any_solver(null_deck(vdd, levels, c_vprop, ref_edges, fb_edges, stop, vint), folder, "null")
+    time, wave = waves.read_wrdata(Path(folder) / "null.txt")
+    delay = FB_DRIVER_DELAY + float(np.mean(cycle_charges(time, wave, vdd, rises, range(DELAY_CYCLES))[:, 0]))
+    print(f"  mark to fb {delay * 1e12:.1f} ps", flush=True)
+
+    offsets = [offset for offset in OFFSET_POINTS for _ in range(OFFSET_CYCLES)]
+    ref_edges, fb_edges, rises = pulse_schedule(offsets)
+    stop = rises[-1] + REF_PERIOD / 2 + EDGE
+    print(f"driving the PFD and both pumps {OFFSET_CYCLES} cycles at each of "
+          + ", ".join(f"{offset * 1e12:+.0f}" for offset in OFFSET_POINTS) + f" ps with vint at {vint:.4f} V",
+          flush=True)
+    spice.run_any_solver(null_deck(vdd, levels, c_vprop, ref_edges, fb_edges, stop, vint, delay), folder, "null")
+    time, wave = waves.read_wrdata(Path(folder) / "null.txt")
+    points = []
+    for first in range(0, len(offsets), OFFSET_CYCLES):
+        counted = range(first + OFFSET_CYCLES - OFFSET_COUNTED, first + OFFSET_CYCLES)
+        points.append(cycle_charges(time, wave, vdd, rises, counted).mean(axis=0))
+    errors, proportional, integral = np.array(points).T
+    null, charge = null_point(errors, proportional, integral)
+    result = {"pump_null_s": null, "ip_null_a": charge * FREF}
+    print("  " + ", ".join(f"{error * 1e12:+.2f} ps: CPP {qp * 1e15:+.3f} fC, CPI {qi * 1e15:+.3f} fC"
+                           for error, qp, qi in points)
+          + f"; CPI nulls at {null * 1e12:+.2f} ps, where CPP carries {result['ip_null_a'] * 1e9:+.1f} nA",
+          flush=True)
+    return result
+
+
 # Parameter set
 
 def lock_point(vint, freq, target):
@@ -813,6 +966,8 @@ def measure(folder, corner, vdd, temp):
     passives = filter_admittance(folder, vdd, levels)
     pulses = pump_pulses(folder, vdd, levels, c_vprop)
     spent("filter and pump pulses")
+    null = pump_null(folder, vdd, levels, c_vprop, lock[N_VALUES[0]][1])
+    spent("pump null")
     currents = pumps.pump_currents(folder, vdd, levels)
     spent("pump currents")
     hold_leak = pumps.hold_leakage(folder, vdd, levels)
@@ -845,7 +1000,8 @@ def measure(folder, corner, vdd, temp):
         **{key: [float(value) for value in currents[key]] for key in ("ip_up_a", "ip_dn_a", "ii_up_a", "ii_dn_a")},
         "ip_gain_a": pulses["ip_gain_a"], "ii_gain_a": pulses["ii_gain_a"],
         "rp_ohm": passives["rp_ohm"], "cp_f": cp, "ci_f": passives["ci_f"],
-        "on_time_s": pulses["on_time_s"], "hold_leak_a": float(hold_leak), "osc_startup_s": startup,
+        "on_time_s": pulses["on_time_s"], "pump_null_s": null["pump_null_s"], "ip_null_a": null["ip_null_a"],
+        "hold_leak_a": float(hold_leak), "osc_startup_s": startup,
         "release_latency_s": latency, "div2_delay_s": div2_delay,
         "noise": {"pfd_jitter_s": float(pfd_jitter),
                   "cpp_current_a2_per_hz": float(pump_noise["cpp_current_a2_per_hz"]),

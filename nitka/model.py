@@ -21,7 +21,8 @@ WAKE_WAIT = 16
 REF_FLOOR_DBC = -150.0
 
 FLOATS = ("vdd_v", "temp_c", "fref_hz", "vcm_v", "vmid_v", "vlo_v", "vhi_v", "ip_gain_a", "ii_gain_a", "rp_ohm",
-          "cp_f", "ci_f", "on_time_s", "hold_leak_a", "osc_startup_s", "release_latency_s", "div2_delay_s")
+          "cp_f", "ci_f", "on_time_s", "hold_leak_a", "osc_startup_s", "release_latency_s", "div2_delay_s",
+          "pump_null_s", "ip_null_a")
 POSITIVE = ("vdd_v", "fref_hz", "ip_gain_a", "ii_gain_a", "rp_ohm", "cp_f", "ci_f", "on_time_s", "osc_startup_s",
             "div2_delay_s")
 CURRENTS = ("ip_up_a", "ip_dn_a", "ii_up_a", "ii_dn_a")
@@ -57,6 +58,8 @@ def load_params(path):
     | ip_gain_a, ii_gain_a | float | charge per second of phase error that CPP and CPI deliver through the PFD at icp = 7 |
     | rp_ohm, cp_f, ci_f | float | Rp, every capacitance on vprop, Ci |
     | on_time_s | float | time both pumps are on in a cycle at zero phase error |
+    | pump_null_s | float | phase error at which CPI's charge a cycle is zero at icp = 7 and the lock vint (fb lagging if > 0) |
+    | ip_null_a | float | CPP's mean current at that error, positive raises vprop |
     | hold_leak_a | float | current into vint while held, positive raises vint |
     | osc_startup_s | float | vco_en to 90% of the final tank swing |
     | release_latency_s | float | first fb edge after the release ref edge, less N/f and the wait for the first clock edge (0 or more) |
@@ -218,17 +221,23 @@ def pulse_currents(params, icp):
     because the switches and the source nodes are still settling when it ends (CPP: 85 uA against 102 uA
     held at tt). Each pump therefore delivers, at icp = 7, the charge per second of phase error measured
     through the PFD, and the other codes follow the held currents' ratio to code 7. UP and DN are taken as
-    matched: their mismatch moves where the loop settles, which the pump bench holds, not how it moves, and
-    a held DN current of CPP alone is not what it carries in a pulse (its dump buffer cannot take the whole
-    UP current).
+    matched in the pulses, since a held DN current of CPP alone is not what it carries in a pulse (its dump
+    buffer cannot take the whole UP current). Their mismatch at the lock point is carried instead by a steady
+    current in each pump while the PFD runs, so that CPI nulls at pump_null_s and CPP holds vprop
+    Rp ip_null_a off vcm there.
     """
     if not 0 <= icp < CODES:
         raise ModelError(f"icp code {icp} does not exist")
-    currents = {}
+    currents, scales = {}, {}
     for pump, gain in (("ip", params["ip_gain_a"]), ("ii", params["ii_gain_a"])):
         up, dn = params[f"{pump}_up_a"], params[f"{pump}_dn_a"]
-        currents[pump] = gain * (up[icp] + dn[icp]) / (up[NOMINAL_ICP] + dn[NOMINAL_ICP])
-    return {"ip_up": currents["ip"], "ip_dn": currents["ip"], "ii_up": currents["ii"], "ii_dn": currents["ii"]}
+        scales[pump] = (up[icp] + dn[icp]) / (up[NOMINAL_ICP] + dn[NOMINAL_ICP])
+        currents[pump] = gain * scales[pump]
+    # steady currents that put CPI's null at pump_null_s and leave CPP carrying ip_null_a there
+    null_rate = params["pump_null_s"] * params["fref_hz"]
+    return {"ip_up": currents["ip"], "ip_dn": currents["ip"], "ii_up": currents["ii"], "ii_dn": currents["ii"],
+            "ip_offset": scales["ip"] * params["ip_null_a"] - currents["ip"] * null_rate,
+            "ii_offset": -currents["ii"] * null_rate}
 
 
 def pump_gains(params, icp):
@@ -474,9 +483,9 @@ class Plant:
         int_current = p["hold_leak_a"]
         if self.pfd_enabled:
             currents = self.currents[icp]
-            prop_current = currents["ip_up"] * self.up - currents["ip_dn"] * self.dn
+            prop_current = currents["ip_up"] * self.up - currents["ip_dn"] * self.dn + currents["ip_offset"]
             if not controls["hold"]:
-                int_current += currents["ii_up"] * self.up - currents["ii_dn"] * self.dn
+                int_current += currents["ii_up"] * self.up - currents["ii_dn"] * self.dn + currents["ii_offset"]
         slew = 0.0 if controls["preset"] else int_current / p["ci_f"]
 
         # stop vprop at a rail, where the pump runs out of headroom

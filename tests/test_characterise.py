@@ -145,6 +145,32 @@ class Charges(unittest.TestCase):
                 characterise.charge_slope(errors, charges)
 
 
+class Null(unittest.TestCase):
+    def test_known_null_in_both_orders(self):
+        errors = [2e-12, 12e-12]
+        integral = [0.4e-3 * (error - 5e-12) for error in errors]
+        proportional = [-0.2e-15 + 0.15e-3 * (error - 5e-12) for error in errors]
+        for order in (slice(None), slice(None, None, -1)):
+            null, charge = characterise.null_point(np.array(errors)[order], np.array(proportional)[order],
+                                                   np.array(integral)[order])
+            self.assertAlmostEqual(null / 5e-12, 1.0, places=9)
+            self.assertAlmostEqual(charge / -0.2e-15, 1.0, places=9)
+
+    def test_a_lagging_null(self):
+        null, _ = characterise.null_point([-10e-12, 0.0], [0.0, 0.0], [-2e-15, 2e-15])
+        self.assertAlmostEqual(null / -5e-12, 1.0, places=9)
+
+    def test_swapped_pumps_and_bad_input_fail(self):
+        cases = [([0.0, 10e-12], [0.0, 0.0], [2e-15, -2e-15]),
+                 ([5e-12, 5e-12], [0.0, 0.0], [0.0, 1e-15]),
+                 ([0.0], [0.0], [0.0]),
+                 ([0.0, 10e-12], [0.0], [0.0, 1e-15]),
+                 ([0.0, float("nan")], [0.0, 0.0], [0.0, 1e-15])]
+        for errors, proportional, integral in cases:
+            with self.subTest(errors=errors), self.assertRaises(MeasureError):
+                characterise.null_point(errors, proportional, integral)
+
+
 class StartUp(unittest.TestCase):
     def run_case(self, grow):
         time = np.arange(0, 40e-9, 4e-12)

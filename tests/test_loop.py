@@ -126,6 +126,26 @@ class TailFit(unittest.TestCase):
             self.assertAlmostEqual(final * 1e12, -2, places=3)
             self.assertAlmostEqual(amplitude * 1e12, -6, places=3)
 
+    def test_scatter_sets_whether_the_tail_is_measured(self):
+        times = 500e-9 + 5e-9 * np.arange(200)
+        decay = 1e-12 + 4e-12 * np.exp(-(times - times[0]) / 300e-9)
+        scatter = np.resize([0.1e-12, -0.1e-12, 0.05e-12, -0.05e-12, 0.0], 200)
+        fitted, _, _ = loop.tail_fit(times, decay + scatter)
+        print(f"tail fit with 0.07 ps of scatter: {fitted * 1e9:.1f} ns")
+        self.assertAlmostEqual(fitted / 300e-9, 1, delta=0.03)
+        with self.assertRaises(MeasureError):
+            loop.tail_fit(times, decay + 20 * scatter)
+
+    def test_spread_of_a_known_fit(self):
+        elapsed = 5e-9 * np.arange(200)
+        decay = np.exp(-elapsed / 300e-9)
+        clean = 2e-12 * decay
+        self.assertLess(loop.tau_spread(elapsed, clean, 300e-9, 0.0, 2e-12), 1e-6)
+        noisy = clean + np.resize([0.5e-12, -0.5e-12], 200)
+        small = loop.tau_spread(elapsed, noisy, 300e-9, 0.0, 2e-12)
+        large = loop.tau_spread(elapsed, clean + np.resize([1e-12, -1e-12], 200), 300e-9, 0.0, 2e-12)
+        self.assertAlmostEqual(large / small, 2, places=1)
+
     def test_tail_longer_than_the_run_fails(self):
         times = 5e-9 * np.arange(200)
         with self.assertRaises(MeasureError):

@@ -22,7 +22,8 @@ SPEC.loader.exec_module(bench)
 FREF = 200e6
 
 
-def parameters(kvp=150e6, kvi=160e6, ip=100e-6, ii=0.45e-3, rp=30e3, cp=0.265e-12, ci=50e-12, leak=20e-12):
+def parameters(kvp=150e6, kvi=160e6, ip=100e-6, ii=0.45e-3, rp=30e3, cp=0.265e-12, ci=50e-12, leak=20e-12,
+               null=0.0, ip_null=0.0):
     """A set with straight bands 30 MHz apart and pumps whose code 7 delivers ip and ii."""
     bands = []
     for code in range(model.BANDS):
@@ -38,6 +39,7 @@ def parameters(kvp=150e6, kvi=160e6, ip=100e-6, ii=0.45e-3, rp=30e3, cp=0.265e-1
         "ip_gain_a": ip, "ii_gain_a": ii,
         "rp_ohm": rp, "cp_f": cp, "ci_f": ci, "on_time_s": 0.42e-9, "hold_leak_a": leak,
         "osc_startup_s": 15e-9, "release_latency_s": 200e-12, "div2_delay_s": 100e-12,
+        "pump_null_s": null, "ip_null_a": ip_null,
         "noise": {"pfd_jitter_s": 0.3e-12, "cpp_current_a2_per_hz": 1e-23, "cpi_current_a2_per_hz": 1e-22,
                   "vco": {"carrier_hz": 5.2e9, "offset_hz": [1e3, 1e9],
                           "parts": {"tank": [-60.0, -180.0]}}}})
@@ -149,6 +151,30 @@ class Plant(unittest.TestCase):
         self.assertLess(abs(errors[-1]), 0.5e-12)
         lagging = model.step_response(params, 25, band, model.NOMINAL_ICP, step_s=-60e-12, cycles=20)
         self.assertAlmostEqual(lagging[0], -60e-12, delta=0.5e-12)
+
+    def test_the_loop_settles_on_the_pumps_null(self):
+        for null in (4e-12, -3e-12):
+            params = parameters(leak=0.0, null=null)
+            band = lock_band(params, 25)
+            errors = model.step_response(params, 25, band, model.NOMINAL_ICP, step_s=60e-12, cycles=400)
+            print(f"null {null * 1e12:+.0f} ps: settled at {np.mean(errors[-20:]) * 1e12:+.3f} ps")
+            with self.subTest(null=null):
+                self.assertAlmostEqual(np.mean(errors[-20:]), null, delta=0.1e-12)
+
+    def test_cpp_holds_vprop_off_vcm_at_the_null(self):
+        params = parameters(leak=0.0, null=4e-12, ip_null=-0.3e-6)
+        band = lock_band(params, 25)
+        plant = model.Plant(params)
+        plant.requested = plant.latched = model.locked_controls(25, band, model.NOMINAL_ICP)
+        plant.vint = model.lock_vint(params, band, 25)
+        plant.osc_start = -math.inf
+        plant.pfd_enabled = plant.counting = True
+        plant.run_cycles(600)
+        errors = np.array([error for _, error in plant.edges[-20:]])
+        print(f"vprop {plant.prop * 1e3:+.2f} mV from vcm at {np.mean(errors) * 1e12:+.3f} ps")
+        self.assertAlmostEqual(np.mean(errors), 4e-12, delta=0.1e-12)
+        # vprop just before a compared edge, once the cycle's charge has decayed through Rp
+        self.assertAlmostEqual(plant.prop / (-0.3e-6 * params["rp_ohm"]), 1.0, delta=0.15)
 
     def test_relock_lands_within_the_window(self):
         params = parameters()

@@ -195,3 +195,12 @@ schematic, and the logic's from the logic bench in Icarus.
 | CPP's code 15 at slow fell 2.3% short of its bits' sum with its reference at 50 uA | the top source legs lose headroom at 240 uA | 44 uA, 1.37% short |
 | Phase flops of the project's own met the static phase error but the model's bandwidth at tt fell to 2.90 to 3.09 MHz | the drawn CPP delivered 63 uA per second of phase error against 72.5 uA with the kit flops, with the on-time restored to 434 ps as well; not traced | not kept |
 | A phase flop that drove the output stage from its inner node could not be measured by the charge bench | the charge bench drives each output stage from qup and qdn | the flop's true output drives an inverter in place of the kit inverter |
+
+## Loop model against the transistors
+
+| failure | cause | fix |
+|---|---|---|
+| The model's step response missed the transistor run by 20.07% at fast (CI run of c455e0f) | the model held UP and DN matched, while the loop settles where CPI's charge is zero (+5.9 ps at fast) with CPP holding vprop 6 mV below vcm, so vint moves and the transistor response does not undershoot | the model bench measures CPI's zero point and CPP's current there at the lock vint, and the model carries them as steady pump currents: 8.8% at fast, recomputed from that run's transistor waveforms |
+| The zero point measured with kit inverters driving the PFD lay 4 to 5 ps below the loop's static error | the PFD's timing depends on its input edges | ref from a 100 ohm source and fb through the divider's own output stages, as in the IP |
+| loop_tau read 16.5% and 24.1% at tt and slow | the tail's slow mode is no larger than its 0.5 to 1 ps scatter, so the fitted time constant is known only to 36% and 22% | the fit reports no time constant above a 5% standard error; not closed |
+| The pumps' local gain near lock pushed the model's bandwidth past 5 MHz at fast | near lock the drawn pumps give up to 27% more charge per ps than the plus and minus 30 ps measurement, and CPI is still creeping after 24 cycles | not kept |

@@ -221,21 +221,6 @@ def ref_pwl(edges, stop, vdd, edge=50e-12):
     return " ".join(f"{time:.7e} {value:g}" for time, value in points if time < stop)
 
 
-def fb_driver():
-    """The divider's fb driver (its Xpo and Xno inverter stages), copied from the divider block to
-    run from mark to fb."""
-    lines = []
-    for line in (ROOT / "blocks" / "div.sp").read_text().splitlines():
-        fields = line.split("$")[0].split()
-        if fields and re.fullmatch(r"X[pn]o\d+", fields[0]):
-            nodes = {"out": "fb", "vdd": "vdd", "vss": "0", "mark": "mark"}
-            ports = [nodes.get(node, f"driver_{node}") for node in fields[1:5]]
-            lines.append(" ".join([f"{fields[0]}_model"] + ports + fields[5:]))
-    if len(lines) < 4 or len(lines) % 2 or not any(" fb " in line for line in lines):
-        raise measure.MeasureError(f"the divider's fb driver has {len(lines)} devices, none of them driving fb")
-    return "\n".join(lines)
-
-
 def controls(vdd, release, pumps):
     """Static controls, with div_run and, if pumps, pump_en raised at release."""
     enable = f"PWL(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd})"
@@ -310,7 +295,7 @@ Xload_out iout iout vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9
 
 * oscillator and divider
 Xosc vint vprop vvar mark 0 oscdiv {parameters}
-{fb_driver()}
+{characterise.fb_driver("_model")}
 Xw_fb fb 0 cparasitic c=8f
 
 * PFD, pumps and filter, wired as in the analog top

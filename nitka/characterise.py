@@ -652,13 +652,19 @@ def pulse_schedule(offsets):
 
 
 def pulse_deck(vdd, levels, c_vprop, ref_edges, fb_edges, stop):
-    return f"""* PFD and pumps with offset edges
+    drivers = f"{clock_driver('ref', vdd, ref_edges)}{clock_driver('fb', vdd, fb_edges)}"
+    return pump_deck("PFD and pumps with offset edges", drivers, vdd, levels, c_vprop, stop, levels.vmid, "pulses")
+
+
+def pump_deck(title, drivers, vdd, levels, c_vprop, stop, vint, output):
+    """PFD, both pumps and the filter, with ref and fb from drivers, into output.txt."""
+    return f"""* {title}
 {spice.includes()}.include sg13g2_stdcell.spice
 Vdd vdd 0 {vdd}
 Xbias vdd ivco icpp icpi iout vcm vvar vmid vlo vhi vdd 0 bias
 XLvco ivco ivco vdd vdd sg13_lv_pmos w=12u l=0.3u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 XLout iout iout vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-{clock_driver("ref", vdd, ref_edges)}{clock_driver("fb", vdd, fb_edges)}{top_wires("fb", "fb")}
+{drivers}{top_wires("fb", "fb")}
 Xclk100 ref 0 clk100 vdd 0 div2
 Xfb100 fb 0 fb100 vdd 0 div2
 * The pumps are enabled from the operating point and the PFD only at the start, because the pumps'
@@ -683,7 +689,7 @@ Xlf vprop vint vcm 0 lf
 {top_wires("vint", "vint")}
 * the oscillator's charge on vprop, as measured
 Xw_oscillator vprop 0 cparasitic c={c_vprop:.4e}
-.ic v(vint)={levels.vmid:.5f} v(vprop)={levels.vcm:.5f}
+.ic v(vint)={vint:.5f} v(vprop)={levels.vcm:.5f}
 * trtol=1 holds the PFD's edges, which moved by up to 20 ps a cycle at the default. reltol=1e-3 gives
 * the charges of reltol=1e-4 within 0.4% at half the CPU.
 .options method=trap klu minbreak=1e-13 reltol=1e-3 trtol=1
@@ -691,7 +697,7 @@ Xw_oscillator vprop 0 cparasitic c={c_vprop:.4e}
 set wr_singlescale
 set wr_vecnames
 tran 4p {stop:.4e} 0 {PULSE_MAX_STEP:.0e}
-wrdata pulses.txt v(ref) v(fb) v(up) v(dn) i(vprop_meter) i(vint_meter)
+wrdata {output}.txt v(ref) v(fb) v(up) v(dn) i(vprop_meter) i(vint_meter)
 .endc
 .end
 """
@@ -806,15 +812,15 @@ def null_point(errors, proportional, integral):
     return float(null), float(np.polyval(np.polyfit(errors, proportional, 1), null))
 
 
-def fb_driver():
-    """The divider's output stages (its Xpo and Xno devices), from mark to fb."""
+def fb_driver(suffix="_driver"):
+    """The divider's output stages (its Xpo and Xno devices), from mark to fb, each name with suffix."""
     lines = []
     for line in (ROOT / "blocks" / "div.sp").read_text().splitlines():
         fields = line.split("$")[0].split()
         if fields and re.fullmatch(r"X[pn]o\d+", fields[0]):
             nodes = {"out": "fb", "vdd": "vdd", "vss": "0", "mark": "mark"}
             ports = [nodes.get(node, f"driver_{node}") for node in fields[1:5]]
-            lines.append(" ".join([f"{fields[0]}_driver"] + ports + fields[5:]))
+            lines.append(" ".join([fields[0] + suffix] + ports + fields[5:]))
     if len(lines) < 4 or len(lines) % 2 or not any(" fb " in line for line in lines):
         raise waves.MeasureError(f"the divider's fb driver has {len(lines)} devices, none of them driving fb")
     return "\n".join(lines)
@@ -832,51 +838,15 @@ def null_deck(vdd, levels, c_vprop, ref_edges, fb_edges, stop, vint, delay=FB_DR
     """PFD, pumps and filter with ref from a 100 ohm source and fb through the divider's own output
     stages, as the PFD sees them in the IP, each mark edge delay ahead of its fb edge."""
     mark = [(time - delay, high) for time, high in fb_edges]
-    return f"""* PFD and pumps at the lock point
-{spice.includes()}.include sg13g2_stdcell.spice
-Vdd vdd 0 {vdd}
-Xbias vdd ivco icpp icpi iout vcm vvar vmid vlo vhi vdd 0 bias
-XLvco ivco ivco vdd vdd sg13_lv_pmos w=12u l=0.3u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
-XLout iout iout vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Vref_source ref_source 0 PWL({source_wave(ref_edges, vdd)})
+    drivers = f"""Vref_source ref_source 0 PWL({source_wave(ref_edges, vdd)})
 Rref ref_source ref 100
 * the divider's release gates on ref, 2.5 um of gate width
 Xw_release ref 0 cparasitic c=6f
 Vmark_source mark_source 0 PWL({source_wave(mark, vdd)})
 Rmark mark_source mark {SOURCE_OHMS:g}
 {fb_driver()}
-{top_wires("fb", "fb")}
-Xclk100 ref 0 clk100 vdd 0 div2
-Xfb100 fb 0 fb100 vdd 0 div2
-Vpfd_en pfd_en_source 0 PWL(0 0 {PFD_ENABLE:.4e} 0 {PFD_ENABLE + EDGE:.4e} {vdd})
-Xpfd_en_1 pfd_en_b pfd_en_source vdd 0 sg13g2_inv_1
-Xpfd_en_2 pfd_en pfd_en_b vdd 0 sg13g2_inv_1
-{bits(NOMINAL_ICP, 4, 'icp', vdd)}
-Vhold hold 0 0
-Vpre0 pre0 0 0
-Vpre1 pre1 0 0
-Xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
-{top_wires("up", "up")}
-{top_wires("upb", "upb")}
-{top_wires("dn", "dn")}
-{top_wires("dnb", "dnb")}
-Xpumps up upb dn dnb vdd icp0 icp1 icp2 icp3 hold pre0 pre1 vmid vlo vhi icpp icpi vprop_pump vint_pump vdd 0 pumps
-Vprop_meter vprop_pump vprop 0
-Vint_meter vint_pump vint 0
-Xlf vprop vint vcm 0 lf
-{top_wires("vprop", "vprop")}
-{top_wires("vint", "vint")}
-Xw_oscillator vprop 0 cparasitic c={c_vprop:.4e}
-.ic v(vint)={vint:.5f} v(vprop)={levels.vcm:.5f}
-.options method=trap klu minbreak=1e-13 reltol=1e-3 trtol=1
-.control
-set wr_singlescale
-set wr_vecnames
-tran 4p {stop:.4e} 0 {PULSE_MAX_STEP:.0e}
-wrdata null.txt v(ref) v(fb) v(up) v(dn) i(vprop_meter) i(vint_meter)
-.endc
-.end
 """
+    return pump_deck("PFD and pumps at the lock point", drivers, vdd, levels, c_vprop, stop, vint, "null")
 
 
 def pump_null(folder, vdd, levels, c_vprop, vint):

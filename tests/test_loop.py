@@ -254,7 +254,7 @@ class TuningFit(unittest.TestCase):
 class Driver(unittest.TestCase):
     def test_copied_from_the_divider(self):
         print("fb driver copied from the divider")
-        lines = loop.fb_driver().splitlines()
+        lines = loop.characterise.fb_driver("_model").splitlines()
         self.assertGreaterEqual(len(lines), 4)
         self.assertEqual(len(lines) % 2, 0)
         self.assertTrue(all(line.split()[3] in ("vdd", "0") for line in lines))

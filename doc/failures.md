@@ -22,6 +22,9 @@ schematic, and the logic's from the logic bench in Icarus.
 | Oscillator moved 107 to 119 MHz from -40 to 125 C at fixed band and vint | the constant-gm ivco rises 1.9 times over temperature and the frequency follows the tank amplitude | 55 uA of ivco from a flat V/R loop and 45 uA from the core, vvar falling 0.64 mV/K from an rppd and rhigh divider |
 | Phase noise from vvar about -103 dBc/Hz at 1 MHz (estimate) | the divider's thermal noise reaches both varactor pairs with only 1 pF of decoupling | 4.1 pF on vvar, about -110 dBc/Hz |
 | At slow the band chosen at 27 C for 5.2 GHz needs vint of 1.14 V at -40 or 125 C (drift bench, schematic) | the band sits where its tuning curve flattens (Kvi near 54 MHz/V above 0.74 V), and the 20 to 22 MHz drift needs more than the flat top gives | not fixed; met at tt (0.762 V) and fast (0.774 V), and listed as unmet at slow |
+| vvar raised from 0.70 to 0.81 vdd met drift_high (0.833 V at slow) with 17 mV to spare | the higher ratio cut vvar's fall to 0.46 mV/K while its pull on the tank rose to about 370 MHz/V, so 125 C sat 31 to 32 MHz below 27 C at slow | not kept |
+| vvar at 0.82 vdd with rsil in the divider's top leg (0.776 V at slow) stopped the model bench's start-up run in band 5 at fast | not traced yet | not merged |
+| A band choice weighted twice toward the faster band met drift_high at slow only by where 5.0 and 5.2 GHz fall among the bands | in the worst band position the rule needs about 33 MHz above vmid, and the curve gives about 20 MHz up to 0.85 V at slow | not kept |
 
 ## Oscillator noise
 

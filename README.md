@@ -119,10 +119,11 @@ with the model. Its Newton iterations are the count that bounds its cost, since 
 machine to machine.
 
 The model bench (`model`) measures every block through the corner's models (bands, Kvi and Kvp, each pump's
-current per icp code and its charge per second of phase error, the filter, the on-time, vint's leakage in
-hold, start-up, the divider's release latency and the noise), then runs CTRL's RTL against the sampled loop
-model (`nitka/model.py`) for the cold start and the band and icp that calibration chooses, and computes the
-loop rows at those codes. The phase noise and jitter are estimates from simulated sensitivities and device
+current per icp code and its charge per second of phase error, the phase error at which CPI's charge a
+cycle is zero at the lock vint and CPP's current there, the filter, the on-time, vint's leakage in hold,
+start-up, the divider's release latency and the noise), then runs CTRL's RTL against the sampled loop model
+(`nitka/model.py`) for the cold start and the band and icp that calibration chooses, and computes the loop
+rows at those codes. The phase noise and jitter are estimates from simulated sensitivities and device
 noise, not transient noise runs. The relock row reruns the bench at 125 °C at each corner.
 
 The pump bench (`pump`) runs the PFD, both pumps, the filter and the bias with 10 fixed-seed mismatch samples
@@ -179,12 +180,12 @@ the attempts made, and `.ci/run` prints that list at its end. As they stand:
 
 | item | state |
 |---|---|
-| divider | 8 of 16 ratios miscount at 5.72 GHz at slow; four designs reached 3.2 to 5.6 GHz there |
+| divider | 8 of 16 ratios miscount at 5.72 GHz at slow; four designs reached 3.2 to 5.6 GHz there, and a fifth, with cell 1's modulus registered, miscounted more; the specification fixes the chain of four 2/3 cells with a TSPC first cell |
 | static_phase_error | 25.8 ps at tt and 39.2 ps at slow, from the kit flip-flops' mismatch and the pumps' own; phase flops of the project's own met 25 ps in every sample that ran but lowered CPP's charge gain and found no operating point in some samples |
-| agreement, loop_tau | 20.07% at fast, about half of it the loop's static error there, which the model does not hold; the settling run's tail and the model's time constant differ by 16.5% at tt and 24.1% at slow, and the tail at fast holds no exponential |
+| loop_tau | the settling run's tail holds its slow time constant only to 22 to 36% (one standard error of the fit) at tt and slow, and at fast its slow mode is no larger than its scatter, so the row is not measured at any corner |
 | wake offset | the wake agreement is met, but the oscillator woken from standby runs 8.3 MHz above the lock point that the open run trims vint to |
-| drift_high | at slow the band chosen at 27 °C for 5.2 GHz needs vint above the window at -40 and 125 °C |
-| crossings, sweeps | the crossings (run before the damping change) found the divider and the static error out at ss, and the pump bench unable to set vint at ff, 125 °C and 1.14 V; the pump sweep's 100 samples at slow put 35 over 25 ps; the settling sweep from 0.85 V did not settle within its 450 cycles at slow and stopped at fast on trapezoidal integration (`doc/sweeps.md`) |
+| drift_high | at slow the band chosen at 27 °C for 5.2 GHz needs vint above the window at -40 and 125 °C; of three attempts, a higher vvar with a steeper temperature term met the row at every corner but stopped the model bench's start-up run at fast, and is not merged |
+| crossings, sweeps | at the crossings the divider misses at slow_cold and slow_bcs and the static error at slow_cold, slow_bcs and fast_hot (`doc/crossings.md`); the pump sweep's 100 samples at slow put 35 over 25 ps (`doc/sweeps.md`) |
 | CI time | the whole CI took 99 minutes on 8 cores and 420 CPU-minutes, against the 30 minutes and 200 CPU-minutes aimed at, mostly the loop bench's settling runs, the wake run and the extracted pumps |
 
 ## Sign-off

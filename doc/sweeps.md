@@ -25,16 +25,21 @@ would be extrapolated a quarter of a volt here, so the oscillator alone is run a
 between each end and the lock point, and a parabola through the lock point is fitted to those four points.
 The loop model's parameters are measured at the same corner while the preset is found.
 
-Two settling runs then go side by side, one with vint starting at 0.35 V and one at 0.85 V, each with vprop
+The settling runs then go side by side, one with vint starting at 0.35 V and one at 0.85 V, each with vprop
 at vcm. Each is the loop bench's settling deck (PFD, both pumps as extracted, filter and bias on transistors,
-the behavioural oscillator and divider fitted as above) on ngspice's default solver, and ref is placed 60 ps
-ahead of the first fb edge after the PFD is enabled, as an open run with the pumps off finds it. Each run
-lasts 450 reference cycles, and a run whose vint does not start within 5 mV of its starting value fails.
-The loop model, started from the same vint with the same first error, first stayed within 10 ps after 363
-cycles from 0.85 V at slow with the parameter sets before the damping change, the longest of the three
-corners, so 450 cycles left about 24% of margin. With the damping change it needs 399 cycles there (run on
-c455e0f), and the transistors from 0.85 V at slow did not settle within 450, so the count is to be sized
-again.
+the behavioural oscillator and divider fitted as above) on ngspice's default solver with gear integration,
+and ref is placed 60 ps ahead of the first fb edge after the PFD is enabled, as an open run with the pumps
+off finds it. A run whose vint does not start within 5 mV of its starting value fails.
+
+Each run lasts 1.3 times the reference cycles that the loop model, started from the same vint with a 60 ps
+step, needs to stay within 10 ps. The margin covers a settling run that is slower than the model: in the CI
+run of c455e0f the settling run's tail time constant at slow was 450 ns against the model's 363 ns, and 450
+cycles from 0.85 V at slow, 13% more than the model's 399, ended 10 to 11.6 ps off. The sweep fails if the
+loop model cannot be measured, because it then has no length for the runs.
+
+`make sweep-settle` runs both starts at each corner of `SWEEP_CORNERS`, on two cores. To run one start
+alone, pass it to the bench, for example
+`signoff sim -j 1 -D starts=high --out build/sweeps/settle_fast sweeps/nitka.toml settle --corner fast`.
 
 The figures of each run are listed below.
 
@@ -46,14 +51,53 @@ The figures of each run are listed below.
 | end error | largest error over the last 10 cycles |
 | slips | whole periods by which fb ran ahead of or behind its ref edge at the worst point |
 | vprop range | lowest and highest vprop from one cycle before the first compared edge on |
+| cycles | compared reference cycles of the run, as the model sized it |
 | model lock time | the same lock time from the loop model, started from the same vint and first error |
 
-### Runs at slow and fast
+### Runs on gear integration, on e6dea0a
 
-The runs were made with `signoff sim -j 1 --out build/sweeps/settle_CORNER sweeps/nitka.toml settle --corner
-CORNER` (the command of `make sweep-settle`), slow and fast side by side, on the blocks, benches and sweep
-script of commit c455e0f (CPP's reference at 44 µA and Rp at 24.7 kohm). Each ran beside the CI run of
-c455e0f, which changes no figure, only the CPU seconds.
+These runs were made on the blocks and benches of commit e6dea0a, the same as those of c455e0f, with the
+sweep script on gear integration and sized by the model. The run at slow was `signoff sim -j 1 --out
+build/sweeps/settle_slow sweeps/nitka.toml settle --corner slow`, with both starts side by side, and the run
+at fast was the same command with `-D starts=high`, beside it. The run from 0.35 V at fast was not made. The
+machine was shared with other work, so the CPU seconds are high.
+
+| figure | slow, from 0.35 V | slow, from 0.85 V | fast, from 0.85 V |
+|---|---|---|---|
+| preset: band, lock vint (V), whole deck against the oscillator alone (MHz) | 19, 0.5300, +1.29 | | 15, 0.5709, +4.18 |
+| start offset (MHz) | -42.9 | +31.6 | +44.5 |
+| cycles | 361 | 520 | 251 |
+| first error (ps) | 61.1 | not run to its end | 57.8 |
+| peak error (ps), settling run | +454.0 | not run to its end | -380.7 |
+| peak error (ps), model | +370.0 | -294.5 | -345.7 |
+| lock time (ns), settling run | 1105 | not run to its end | 830 |
+| lock time (ns), model | 1380 | 1995 | 960 |
+| end error (ps) | 4.2 | not run to its end | 3.5 |
+| slips, settling run and model | 0, 0 | not run to its end, 0 | 0, 0 |
+| vprop range (V) | 0.552 to 0.912 | not run to its end | 0.290 to 0.704 |
+| vint at the end (V) | 0.5401 | not run to its end | 0.5784 |
+| CPU of the run (s) | 4411 | not run to its end | 3129 |
+
+At fast the loop pulled in 44.5 MHz from 0.85 V with no slip and came within 10 ps in 830 ns, 14% sooner
+than the model's 960 ns, as the same deck on gear did outside the bench on c455e0f. Its error crossed zero near cycle 210
+and was +3.1 to +3.5 ps over the last 10 cycles, still rising towards the static error of about 6 ps that
+the longer run ended at.
+
+At slow from 0.35 V gear integration moved the figures little against the trapezoidal run of c455e0f. The
+lock time is 1105 ns against 1115 ns, the peak error +454.0 ps against +455.6 ps, and vprop rose to the same
+0.912 V. The end error of 4.2 ps after 361 cycles is lower than the 5.7 ps after 450, because the error was
+still drifting towards the static error of about -5.6 ps when the shorter run ended.
+
+The run from 0.85 V at slow, sized at 520 cycles, was stopped before its end, and left no figure. On
+trapezoidal integration on c455e0f it pulled in with no slip but was still 10 to 11.6 ps off after 450 cycles
+(below).
+
+### Runs at slow and fast on trapezoidal integration, on c455e0f
+
+These runs were made with `signoff sim -j 1 --out build/sweeps/settle_CORNER sweeps/nitka.toml settle --corner
+CORNER`, slow and fast side by side, on the blocks, benches and sweep script of commit c455e0f (CPP's
+reference at 44 µA and Rp at 24.7 kohm). The script then ran trapezoidal integration and 450 cycles from each
+start. Each ran beside the CI run of c455e0f, which changes no figure, only the CPU seconds.
 
 | figure | slow, from 0.35 V | slow, from 0.85 V | fast, from 0.35 V | fast, from 0.85 V |
 |---|---|---|---|---|
@@ -72,24 +116,18 @@ c455e0f, which changes no figure, only the CPU seconds.
 
 At slow the loop pulled in 42.9 MHz from 0.35 V with no slipped cycle and came within 10 ps 19% sooner
 than the model. From 0.85 V it pulled in 31.6 MHz with no slip, but it was still settling when the run
-ended: its error fell from -316.6 ps to -31.7 ps by cycle 300 and was -10 to -11.6 ps over the last 10
-cycles, so the lock time of 2245 ns is the run's last edge, and the run does not show where it settles. The
-model came within 10 ps at 1995 ns, later than the 450 cycles were sized for (363 cycles at slow with the
-parameter sets before the damping change). From 0.35 V vprop rose to 0.912 V, 344 mV above vcm, in the UP
-pulses of the peak error; it did not clip.
+ended. Its error fell from -316.6 ps to -31.7 ps by cycle 300 and was -10 to -11.6 ps over the last 10
+cycles, so the lock time of 2245 ns is the run's last edge. From 0.35 V vprop rose to 0.912 V, 344 mV above
+vcm, in the UP pulses of the peak error, and did not clip.
 
 At fast the run from 0.35 V pulled in with no slip, came within 10 ps in 1090 ns against the model's 945 ns,
-and ended at 6.3 ps, the static error of the nominal pumps there (the loop bench's lock row reads 6.3 ps at
-fast). The sweep printed no figure at fast, because its run from 0.85 V stopped: ngspice's default solver
-found the time step too small at 264 ns ("trouble with node vprop"), and the bench then exits. The figures of
-the run from 0.35 V above were read from its saved waveform and `low.csv` with the sweep script's own
-functions (`wrapped`, `slipped_cycles`, `lock_time`, `model_figures`), outside the bench.
-The run from 0.85 V at fast was then made once more outside the bench: its deck, as the sweep wrote it,
-with `.options method=gear` in place of `method=trap`, run by ngspice in the same folder (the column's figures
-marked GEAR). It ran through: the loop pulled in from 0.85 V with no slip, came within 10 ps in 830 ns against
-the model's 960 ns, and ended at 6.0 ps, with vprop down to 0.290 V, 338 mV below vcm. Its figures were read
-with the sweep script's `run_figures` and `model_figures`, and its first compared edge from the open run of
-the same folder. The sweep script itself still runs trapezoidal integration.
+and ended at 6.3 ps, the static error of the nominal pumps there. The run from 0.85 V stopped at 264 ns,
+because ngspice found the time step too small at vprop, and the sweep then printed no figure at fast. The
+figures from 0.35 V were read from its saved waveform with the sweep script's own functions, outside the
+bench. The deck from 0.85 V, as the sweep wrote it, was then run once more by ngspice in the same folder with
+gear integration in place of trapezoidal (the figures marked GEAR). It ran through, with no slip, and came
+within 10 ps in 830 ns against the model's 960 ns, with vprop down to 0.290 V, 338 mV below vcm. Since then
+the sweep script runs every settling deck on gear integration.
 
 ### Earlier run at slow, on da150c3
 
@@ -133,10 +171,10 @@ the error reached -378.9 ps by cycle 40 and vprop fell to 0.342 V, 225 mV below 
 
 | failure | cause | what was done |
 |---|---|---|
-| The run from 0.85 V started with vint at 0.511 V, 19 mV below the lock point, so it measured a 60 ps phase step (10 ps reached after 525 ns) and no pull-in | on KLU, ngspice's operating point of the settling deck at slow dropped the `.ic` of 0.85 V on vint without a warning, in the open run and the closed run alike, while 0.35 V and 0.70 V held | the figures of that run are not reported. `sweeps/settle.py` now runs its settling decks on the default solver, which holds 0.85 V, and fails a run whose vint does not start within 5 mV of its starting value. The run from 0.85 V at slow is still to be made |
-| The run at fast was not made on da150c3 | the two runs at slow took 52 CPU-minutes each, and the time left did not hold another corner | run on c455e0f (above) |
-| The run from 0.85 V at fast stopped at 264 ns (time step too small at vprop) on c455e0f | not traced; the default solver is used because KLU dropped the .ic of vint at 0.85 V | the same deck with gear integration ran through (above); the sweep script is not changed yet |
-| The run from 0.85 V at slow was still 10 to 11.6 ps off when its 450 cycles ended, on c455e0f | with the damping change the model needs 399 cycles from 0.85 V at slow, more than the 450 cycles' margin allows for a loop that settles more slowly than the model | not changed; the cycle count is to be sized again from the new parameter sets |
+| The run from 0.85 V started with vint at 0.511 V, 19 mV below the lock point, so it measured a 60 ps phase step (10 ps reached after 525 ns) and no pull-in | on KLU, ngspice's operating point of the settling deck at slow dropped the `.ic` of 0.85 V on vint without a warning, in the open run and the closed run alike, while 0.35 V and 0.70 V held | the figures of that run are not reported. `sweeps/settle.py` runs its settling decks on the default solver, which holds 0.85 V, and fails a run whose vint does not start within 5 mV of its starting value |
+| The run at fast was not made on da150c3 | the two runs at slow took 52 CPU-minutes each, and the time left did not hold another corner | run on c455e0f |
+| The run from 0.85 V at fast stopped at 264 ns (time step too small at vprop) on c455e0f | trapezoidal integration on the default solver, which is used because KLU dropped the .ic of vint at 0.85 V | the same deck on gear integration ran through, and `sweeps/settle.py` now runs every settling deck on gear |
+| The run from 0.85 V at slow was still 10 to 11.6 ps off when its 450 cycles ended, on c455e0f | with the damping change the model needs 399 cycles from 0.85 V at slow, and the settling run's tail there is slower than the model's | each run now lasts 1.3 times the model's cycles from its own start (520 from 0.85 V at slow) |
 
 ## Pump bench at 100 mismatch samples
 

@@ -2,6 +2,7 @@
 """Closed loop: settling run and transistor run"""
 
 import json
+import math
 import os
 import re
 import sys
@@ -39,6 +40,9 @@ TRANSISTOR_CYCLES = 20
 LAST = 10
 DRIFT_CYCLES = 20
 TAIL_START = 100
+# KLU has dropped the .ic of vint without a warning (at 0.85 V in the settling sweep), so a run that does
+# not start where its deck set vint fails.
+START_TOLERANCE = 5e-3
 # A tail whose time constant the fit holds only to more than 5% (one standard error) is not measured,
 # because the settling run's cycle-to-cycle scatter of 0.5 to 1 ps is as large as its slow tail.
 TAU_SPREAD = 0.05
@@ -479,8 +483,19 @@ def transistor_run(folder, vdd, band, vint, vcm, vprop, compared):
 
 # Figures
 
-def settle_figures(folder, vdd, first, log):
+def check_start(vint, start, tolerance=START_TOLERANCE):
+    """vint at the first point of a run, which must be the start that the deck set."""
+    vint = np.asarray(vint, dtype=float)
+    if vint.size == 0 or not math.isfinite(vint[0]):
+        raise measure.MeasureError("no vint at the start of the run")
+    if abs(vint[0] - start) > tolerance:
+        raise measure.MeasureError(f"the run starts with vint at {vint[0]:.4f} V, not {start:.4f} V")
+    return float(vint[0])
+
+
+def settle_figures(folder, vdd, vint, first, log):
     time, wave = measure.read_wrdata(folder / "settle" / "settle.txt")
+    check_start(wave["v(vint)"], vint)
     edges, errors = errors_of(time, wave, vdd, first)
     if len(errors) < SETTLE_CYCLES - 1:
         raise measure.MeasureError(f"only {len(errors)} compared edges in the settling run")
@@ -581,7 +596,7 @@ def main():
 
     settle_log = settle.result()
     print("settling run done", flush=True)
-    figures, settle_errors = settle_figures(folder, vdd, settle_first, settle_log)
+    figures, settle_errors = settle_figures(folder, vdd, trimmed, settle_first, settle_log)
     transistor_log = transistor.result()
     print("transistor run done", flush=True)
     more, errors, rows = transistor_figures(folder, vdd, levels.vcm, compared[0], transistor_log)

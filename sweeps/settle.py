@@ -28,7 +28,6 @@ MARGIN = 1.3
 MODEL_CYCLES = 2000
 LOCK_WINDOW = 10e-12
 LAST = 10
-START_TOLERANCE = 5e-3
 METHOD = re.compile(r"^(\.options\b[^\n]*?\bmethod=)trap\b", re.M | re.I)
 
 
@@ -64,16 +63,6 @@ def lock_time(times, errors, origin, window=LOCK_WINDOW):
                                    f"{window * 1e12:.0f} ps, so the run never locked")
     first = outside[-1] + 1 if len(outside) else 0
     return float(times[first] - origin)
-
-
-def check_start(vint, start, tolerance=START_TOLERANCE):
-    """vint at the first point of a run, which must be the start that the deck set."""
-    vint = np.asarray(vint, dtype=float)
-    if vint.size == 0 or not math.isfinite(vint[0]):
-        raise measure.MeasureError("no vint at the start of the run")
-    if abs(vint[0] - start) > tolerance:
-        raise measure.MeasureError(f"the run starts with vint at {vint[0]:.4f} V, not {start:.4f} V")
-    return float(vint[0])
 
 
 def window_fit(vints, frequencies, centre, target):
@@ -205,7 +194,7 @@ def settle_runs(folder, vdd, vcm, oscillator, counts):
         deck = loop.settle_deck(vdd, start, vcm, nominal, release, stop, oscillator, pumps=False)
         spice.run(with_gear(without_klu(deck)), run_folder, "settle_open")
         time, wave = measure.read_wrdata(run_folder / "settle.txt")
-        check_start(wave["v(vint)"], start)
+        loop.check_start(wave["v(vint)"], start)
         compared = loop.compared_edges(time, wave["v(fb)"], vdd, enabled + 1e-9, cycles)
 
         stop = compared[-1] + loop.T_REF / 2
@@ -220,7 +209,7 @@ def settle_runs(folder, vdd, vcm, oscillator, counts):
 
 def run_figures(folder, name, start, vdd, vcm, first, log, cycles):
     time, wave = measure.read_wrdata(folder / name / "settle.txt")
-    check_start(wave["v(vint)"], start)
+    loop.check_start(wave["v(vint)"], start)
     edges, errors = loop.errors_of(time, wave, vdd, first)
     if len(errors) < cycles - 1:
         raise measure.MeasureError(f"only {len(errors)} compared edges in the run from {name}")

@@ -1,6 +1,7 @@
 """Measurements of the loop bench"""
 
 import importlib.util
+import math
 import unittest
 from pathlib import Path
 
@@ -260,6 +261,18 @@ class Driver(unittest.TestCase):
         self.assertTrue(all(line.split()[3] in ("vdd", "0") for line in lines))
         self.assertEqual(lines[0].split()[2], "mark")
         self.assertEqual(lines[-1].split()[1], "fb")
+
+
+class Start(unittest.TestCase):
+    def test_start_within_5_mv(self):
+        print("vint where the deck set it")
+        self.assertEqual(loop.check_start([0.852, 0.84], 0.85), 0.852)
+        self.assertEqual(loop.check_start([0.346, 0.36], 0.35), 0.346)
+
+    def test_other_start_or_garbled_fails(self):
+        for vint, start in (([0.5112, 0.52], 0.85), ([0.85], 0.35), ([], 0.35), ([math.nan], 0.35)):
+            with self.assertRaises(MeasureError):
+                loop.check_start(vint, start)
 
 
 if __name__ == "__main__":

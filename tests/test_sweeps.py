@@ -83,18 +83,6 @@ class LockTime(unittest.TestCase):
                 settle.lock_time(times, values, 0.0)
 
 
-class Start(unittest.TestCase):
-    def test_start_within_5_mv(self):
-        print("vint where the deck set it")
-        self.assertEqual(settle.check_start([0.852, 0.84], 0.85), 0.852)
-        self.assertEqual(settle.check_start([0.346, 0.36], 0.35), 0.346)
-
-    def test_other_start_or_garbled_fails(self):
-        for vint, start in (([0.5112, 0.52], 0.85), ([0.85], 0.35), ([], 0.35), ([math.nan], 0.35)):
-            with self.assertRaises(MeasureError):
-                settle.check_start(vint, start)
-
-
 class WithoutKlu(unittest.TestCase):
     def test_option_removed(self):
         deck = "* deck\n.options method=trap klu minbreak=1e-13\n.tran 4e-12 1e-9\n"

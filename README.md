@@ -31,7 +31,7 @@ BIAS: constant-gm core with start-up, V/R pump reference, vcm, preset levels and
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit c455e0f (`signoff run` on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit f53b82a (`signoff run` on
 `signoff/nitka.toml` and `signoff/pumps.toml` inside it), whose circuits and layout this page describes. The
 corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C). The pumps are the
 one drawn block: every bench that holds them (pump, loop, model, wake and charge) simulates their extraction,
@@ -50,9 +50,9 @@ with its source, and the area of every block.
 | peaking | ≤ 1.5 dB | 0.79 | 0.82 | 1.18 | model, fitted to the blocks (extracted pumps) |
 | vco_phase_noise | ≤ -105 dBc/Hz | -106.9 | -107.5 | -108.1 | model, estimate from kicks and .noise |
 | jitter | ≤ 1.5 ps rms | 0.90 | 1.19 | 0.66 | model, estimate from block noise (extracted pumps) |
-| relock (at 125 °C) | ≤ 1.5 µs | 0.87 | 1.20 | 0.77 | model, fitted to the blocks (extracted pumps) |
+| relock (at 125 °C) | ≤ 1.5 µs | 0.79 | 1.47 | 0.655 | model, fitted to the blocks (extracted pumps) |
 | coldstart | ≤ 200 µs | 172.8 | 172.8 | 172.8 | model, RTL against the model |
-| static_phase_error (worst of 10 samples) | ≤ 25 ps | 25.8, missed | 39.2, missed | 18.0 | pump, transistors (extracted pumps) |
+| static_phase_error (worst of 10 samples) | ≤ 25 ps | 25.8, missed | 39.5, missed | 18.0 | pump, transistors (extracted pumps) |
 | spur (worst of 10 samples) | ≤ -42 dBc (stretch -45) | -55.4 | -51.7 | -59.0 | pump, transistors (extracted pumps) |
 | pump_offset (worst of vint 0.35, 0.6, 0.85 V) | ≤ 10 ps | 2.0 | 6.1 | 4.1 | charge, extracted pumps |
 | pumps' area (LVS) | | 166,414 µm² (318 × 523 µm) | | | signoff/pumps.toml, drawn cell |
@@ -62,9 +62,9 @@ with its source, and the area of every block.
 | bias_startup | ≤ 5 µs | 0.82 | 0.92 | 0.75 | bias, transistors |
 | lock_start | ≥ 50 ps | 59.1 | 58.3 | 57.5 | loop, settling run (extracted pumps) |
 | lock_tt (tt), lock | ≤ 25 ps | 2.4 | 7.0 | 6.3 | loop, settling run (extracted pumps) |
-| agreement | ≤ 20 % | 7.3 | 1.0 | 20.07, missed | loop, transistor run and model (extracted pumps) |
+| agreement | ≤ 20 % | 7.94 | 5.18 | 8.81 | loop, transistor run and model (extracted pumps) |
 | power | ≤ 36 mW at tt | 14.6 | | | loop, transistor run (extracted pumps) |
-| wake_agreement | ≤ 20 % at tt | 8.4 | | | wake, transistors (extracted pumps) and model |
+| wake_agreement | ≤ 20 % at tt | 9.4 | | | wake, transistors (extracted pumps) and model |
 | out_en after wake, first whole pulse at the spine | 1.5 µs | 1500.2 ns, 197.9 of 198.5 ps, 0 runts of 53 | | | wake, late run on transistors |
 | logic_bench, logic_cases | 0 failures, ≥ 8 cases | 0 of 19 | | | logic, RTL against the model |
 | reset_unknowns, reset_checked | 0 unknown, ≥ 20 checked | 0 of 30 | | | reset, RTL |
@@ -75,6 +75,7 @@ with its source, and the area of every block.
 | drift_low (own row) | ≥ 0.35 V | 0.460 | 0.426 | 0.480 | drift, transistors |
 | drift_high (own row) | ≤ 0.85 V | 0.762 | 1.14, missed | 0.774 | drift, transistors |
 | core_clock_runts (own row) | 0 of ≥ 60 | 0 of 74 | 0 of 74 | 0 of 74 | out, transistors |
+| stop_runts (own row) | 0 | 0 of 3 stops | 0 of 3 stops | 0 of 3 stops | stop, transistors |
 | reset_values (own row) | 0 | 0 | | | reset, RTL |
 | loop_count (own row) | 25 | 25 | 25 | 25 | loop, transistor run (extracted pumps) |
 | loop_sign (own row) | 1 | 1 | 1 | 1 | loop, transistor run (extracted pumps) |
@@ -88,11 +89,14 @@ current per second of phase error (0.83 to 0.87 on the schematic), because its s
 carry about 48 fF of wiring each, so the loop's damping fell with it: peaking at fast rose from 1.35 to
 1.85 dB and jitter at slow from 1.38 to 1.60 ps. CPP's reference then went from 25 to 44 µA and Rp from 36 to
 24.7 kohm, which brought peaking to 1.18 dB at fast and jitter to 1.19 ps at slow, raised the bandwidth by
-0.4 to 0.5 MHz, and moved the spur at slow to -51.7 dBc, since CPP's larger pulses ripple vprop more. At fast
-the transistor run's error after its 20 cycles is 12.5 ps against the model's 1.2 ps, and about half of the
-largest gap is the loop's static error there
-(5.9 ps in the settling run), which the model, with UP and DN matched, does not hold; the settling run's
-tail at fast holds no exponential, so loop_tau is not measured there.
+0.4 to 0.5 MHz, and moved the spur at slow to -51.7 dBc, since CPP's larger pulses ripple vprop more. The loop settles
+where CPI's charge a cycle is zero, 2.0, -4.1 and 5.9 ps from aligned edges at tt, slow and fast in the
+settling run, with CPP holding vprop 6 to 12 mV below vcm. The model now carries that zero point and CPP's
+current there, as the model bench measures them at the lock vint, so its step response no longer undershoots
+where the transistors' does not, and the agreement at fast went from 20.07 to 8.81%. Relock is still counted
+to within 10 ps of aligned edges, so the model's -5 ps at slow brings that row to 1.47 µs. The settling run's
+tail holds its slow time constant only to 22 to 36% at tt and slow, and at fast not at all, so loop_tau is not
+measured.
 
 Other figures of the same run:
 
@@ -101,11 +105,11 @@ Other figures of the same run:
 | band, icp and lock vint that calibration chose at N = 25 | 18, 5, 0.589 V | 19, 6, 0.540 V | 15, 5, 0.598 V | model |
 | the same at N = 26 | 11, 6, 0.609 V | 13, 7, 0.587 V | 7, 5, 0.624 V | model |
 | settling run: drift of the last 20 cycles (ps) | 0.59 | 0.12 | -0.25 | loop |
-| settling run: tail time constant, the model's (ns) | 327, 392 | 450, 363 | none, 226 | loop |
+| settling run: tail time constant, the model's (ns) | not held, 392 | not held, 362 | none, 227 | loop |
 | step halving, settling run and transistor run (ns) | 38.2, 35.2 | 45.3, 37.4 | 43.0, 38.0 | loop |
 | Kvi, Kvp at the loop's band (MHz/V) | 177, 154 | 197, 153 | 166, 145 | loop |
 | whole deck against the oscillator alone (MHz) | +2.6 | +1.3 | +4.2 | loop |
-| CPU of the loop bench (s), settling run and transistor run inside it | 3441: 2192, 1569 | 3052: 2105, 1374 | 3547: 2091, 1649 | loop |
+| CPU of the loop bench (s), settling run and transistor run inside it | 4368: 2407, 1647 | 3822: 2251, 1412 | 4505: 2266, 1734 | loop |
 
 ### How the rows are made
 
@@ -157,7 +161,7 @@ OUTDRV and the spine, and drops both enables together at three phases a third of
 pulse at the spine's far end that ends after the drop must be at least 90% of a half-period wide and reach 80%
 of the supply, and the spine must then settle outside 20 to 80% of it.
 
-The three plots below come from the tt runs of the CI run of c455e0f (`make plots`): the vco bench's tuning
+The three plots below come from the tt runs of the CI run of f53b82a (`make plots`): the vco bench's tuning
 curves, the loop bench's settling and transistor runs, and the model bench's phase noise by source.
 
 ![Tuning curves at tt](doc/tuning.png)
@@ -181,7 +185,7 @@ the attempts made, and `.ci/run` prints that list at its end. As they stand:
 | item | state |
 |---|---|
 | divider | 8 of 16 ratios miscount at 5.72 GHz at slow; four designs reached 3.2 to 5.6 GHz there, and a fifth, with cell 1's modulus registered, miscounted more; the specification fixes the chain of four 2/3 cells with a TSPC first cell |
-| static_phase_error | 25.8 ps at tt and 39.2 ps at slow, from the kit flip-flops' mismatch and the pumps' own; phase flops of the project's own met 25 ps in every sample that ran but lowered CPP's charge gain and found no operating point in some samples |
+| static_phase_error | 25.8 ps at tt and 39.5 ps at slow, from the kit flip-flops' mismatch and the pumps' own; phase flops of the project's own met 25 ps in every sample that ran but lowered CPP's charge gain and found no operating point in some samples |
 | loop_tau | the settling run's tail holds its slow time constant only to 22 to 36% (one standard error of the fit) at tt and slow, and at fast its slow mode is no larger than its scatter, so the row is not measured at any corner |
 | wake offset | the wake agreement is met, but the oscillator woken from standby runs 8.3 MHz above the lock point that the open run trims vint to |
 | drift_high | at slow the band chosen at 27 °C for 5.2 GHz needs vint above the window at -40 and 125 °C; of three attempts, a higher vvar with a steeper temperature term met the row at every corner but stopped the model bench's start-up run at fast, and is not merged |

@@ -191,22 +191,20 @@ def agreement(measured, modelled):
 
 
 def iterations(log):
-    """Newton iterations of the transient, from ngspice's rusage."""
-    found = re.findall(r"^Transient iterations\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if len(found) != 1 or not found[0].isdigit():
-        raise measure.MeasureError(f"{len(found)} transient iteration counts in the log, need exactly one")
-    return int(found[0])
+    """Newton iterations of the transients, from ngspice's rusage."""
+    return run_usage(log)["iterations"]
 
 
 def analysis_seconds(log):
     """CPU time of the analysis, from ngspice's rusage."""
-    found = re.findall(r"^Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise measure.MeasureError(f"{len(found)} analysis times in the log, need exactly one")
+    return run_usage(log)["analysis_s"]
+
+
+def run_usage(log):
     try:
-        return float(found[0])
-    except ValueError:
-        raise measure.MeasureError(f"analysis time {found[0]!r} is not a number") from None
+        return spice.usage(log)
+    except spice.SimulationError as error:
+        raise measure.MeasureError(str(error)) from None
 
 
 # Decks
@@ -245,8 +243,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata {data} {' '.join(vectors)}
-rusage traniter tranpoints
-rusage
+{spice.USAGE}
 .endc
 .end
 """

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,18 +34,86 @@ def includes():
     return "\n".join(lines) + "\n"
 
 
+# Every control section ends by printing the run's cost, which the cost record reads.
+USAGE = "rusage all"
+USAGE_FIELDS = {"analysis_s": "Total analysis time (seconds)", "points": "Transient timepoints",
+                "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+RECORD = "runs.csv"
+RECORD_HEADER = "run,cpu_s,analysis_s,points,rejected,iterations\n"
+record_lock = threading.Lock()
+
+
+def with_usage(deck):
+    """The deck with USAGE as the last command of its control section."""
+    end = deck.rfind("\n.endc")
+    if end < 0 or USAGE in deck[deck.rfind(".control"):end]:
+        return deck
+    return deck[:end] + f"\n{USAGE}" + deck[end:]
+
+
+def usage(log):
+    """Analysis CPU seconds, time points, rejected points and Newton iterations of the transients, from
+    the last block that 'rusage all' printed."""
+    start = log.rfind("\nTotal iterations")
+    if start < 0:
+        raise SimulationError("the log holds no rusage block")
+    block = log[start:]
+    values = {}
+    for key, label in USAGE_FIELDS.items():
+        found = re.findall(rf"^{re.escape(label)}\s*=\s*(\S+)\s*$", block, re.M)
+        if len(found) != 1:
+            raise SimulationError(f"{len(found)} lines of '{label}' in the rusage block, need exactly one")
+        try:
+            values[key] = float(found[0])
+        except ValueError:
+            raise SimulationError(f"{label} = {found[0]} is not a number") from None
+    for key in ("points", "rejected", "iterations"):
+        if not values[key].is_integer() or values[key] < 0:
+            raise SimulationError(f"{USAGE_FIELDS[key]} = {values[key]} is not a count")
+        values[key] = int(values[key])
+    return values
+
+
+def record(folder, name, cpu, log):
+    """Add the run's CPU seconds and counts to the cost record of the bench's folder."""
+    top = Path(os.environ.get("SIGNOFF_DIR", folder))
+    try:
+        run_name = (Path(folder) / name).resolve().relative_to(top.resolve())
+    except ValueError:
+        run_name = Path(folder) / name
+    try:
+        counts = usage(log)
+        row = [f"{counts['analysis_s']:.2f}", str(counts["points"]), str(counts["rejected"]),
+               str(counts["iterations"])]
+    except SimulationError:
+        row = ["", "", "", ""]
+    with record_lock:
+        path = top / RECORD
+        new = not path.exists()
+        with open(path, "a") as table:
+            if new:
+                table.write(RECORD_HEADER)
+            table.write(",".join([str(run_name), f"{cpu:.2f}"] + row) + "\n")
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode and return its log; any failure raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
+    (folder / f"{name}.sp").write_text(with_usage(deck))
+    path = folder / f"{name}.log"
+
+    # wait4 gives this ngspice's own CPU time, which threads running beside it don't share
+    with open(path, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, resources = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = path.read_text(errors="replace")
+    record(folder, name, resources.ru_utime + resources.ru_stime, log)
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {process.returncode}")
     for line in log.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "simulation interrupted" in lowered or "aborted" in lowered:

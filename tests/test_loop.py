@@ -18,10 +18,17 @@ RUSAGE = """No. of Data Rows : 27663
 Transient iterations = 103742
 
 Transient timepoints = 27663
-
-Total analysis time (seconds) = 512.25
-
 Total elapsed time (seconds) = 514.801
+
+Number of lines in the deck = 412
+Total iterations = 103790
+Transient iterations = 103742
+Circuit Equations = 1204
+Transient timepoints = 27663
+Accepted timepoints = 27650
+Rejected timepoints = 13
+Total analysis time (seconds) = 512.25
+Transient iterations for the last time point = 3
 """
 
 
@@ -207,11 +214,11 @@ class Log(unittest.TestCase):
         self.assertAlmostEqual(loop.analysis_seconds(RUSAGE), 512.25)
 
     def test_missing_or_garbled_fails(self):
-        for log in ("", RUSAGE + RUSAGE, RUSAGE.replace("103742", "1037x2"),
-                    "Transient timepoints = 27663\n"):
+        for log in ("", RUSAGE.replace("= 103742\nCircuit", "= 1037x2\nCircuit"),
+                    "Transient timepoints = 27663\n", RUSAGE.split("Number of lines")[0]):
             with self.assertRaises(MeasureError):
                 loop.iterations(log)
-        for log in ("", RUSAGE + RUSAGE, RUSAGE.replace("512.25", "5l2.25")):
+        for log in ("", RUSAGE.replace("512.25", "5l2.25")):
             with self.assertRaises(MeasureError):
                 loop.analysis_seconds(log)
 

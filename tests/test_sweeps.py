@@ -240,7 +240,8 @@ class RunFigures(unittest.TestCase):
         print("figures of a synthetic settling run")
         cycles = 450
         errors = 300e-12 * np.exp(-np.arange(cycles) / 50)
-        log = "Total analysis time (seconds) = 12.5\n"
+        log = ("Total iterations = 9000\nTransient iterations = 8990\nTransient timepoints = 3000\n"
+               "Rejected timepoints = 12\nTotal analysis time (seconds) = 12.5\n")
         with tempfile.TemporaryDirectory() as name:
             folder = Path(name)
             first = self.write(folder, cycles, errors)
@@ -269,7 +270,8 @@ class RunFigures(unittest.TestCase):
         print("a run whose vint did not start where the deck set it")
         cycles = 450
         errors = 300e-12 * np.exp(-np.arange(cycles) / 50)
-        log = "Total analysis time (seconds) = 12.5\n"
+        log = ("Total iterations = 9000\nTransient iterations = 8990\nTransient timepoints = 3000\n"
+               "Rejected timepoints = 12\nTotal analysis time (seconds) = 12.5\n")
         with tempfile.TemporaryDirectory() as name:
             folder = Path(name)
             first = self.write(folder, cycles, errors)

@@ -54,10 +54,10 @@ def with_usage(deck):
 def usage(log):
     """Analysis CPU seconds, time points, rejected points and Newton iterations of the transients, from
     the last block that 'rusage all' printed."""
-    start = log.rfind("\nTotal iterations")
-    if start < 0:
+    starts = [match.start() for match in re.finditer(r"^Total iterations\s*=", log, re.M)]
+    if not starts:
         raise SimulationError("the log holds no rusage block")
-    block = log[start:]
+    block = log[starts[-1]:]
     values = {}
     for key, label in USAGE_FIELDS.items():
         found = re.findall(rf"^{re.escape(label)}\s*=\s*(\S+)\s*$", block, re.M)

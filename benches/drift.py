@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from nitka import measure, spice  # noqa: E402
+from nitka import measure, oscillator, spice  # noqa: E402
 import vco  # noqa: E402
 
 TEMPERATURES = (-40, 27, 125)
@@ -38,34 +38,10 @@ def header(folder, temperature):
 
 def deck(header_path, vdd, band, vint, control):
     """Oscillator fed by the bias block, ivco and vvar both, as on the chip."""
-    levels = vco.band_levels(band, vdd)
-    controls = "\n".join(f"Vb{index} b{index} 0 {levels[f'vb{index}']:g}" for index in range(5))
-    return f"""* oscillator drift bench
-.include {header_path}
-.include {os.environ["SIGNOFF_NETLIST"]}
-.include models/coil.sp
-.include blocks/osc.sp
-.options klu method=trap
-Vdd vdd 0 {vdd}
-Vaux aux 0 {vdd}
-Xbias vdd ivco_meter vdd vdd vdd vcm vvar vmid vlo vhi vdd 0 bias
-Vivco ivco ivco_meter 0
-Xw_vvar vvar 0 cparasitic c=30f
-Vvint vint 0 {vint:.4f}
-Xw_vint vint 0 cparasitic c=15f
-Vvprop vprop 0 {vdd / 2}
-Xw_vprop vprop 0 cparasitic c=15f
-{controls}
-{vco.inverter("en", "en", 0)}
-Xosc vint vprop b0 b1 b2 b3 b4 en ivco vvar ckd ckp ckn vdd 0 osc
-{vco.LOADS}.ic v(xosc.outp)={vco.KICK} v(xosc.outn)={-vco.KICK}
-.control
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
+    return oscillator.deck(vdd, control, title="oscillator drift bench", header=header_path,
+                           feed="metered bias", band=band, vint=f"{vint:.4f}", vprop=vdd / 2, driver="inverter",
+                           enable=0, start="ic", wires={"vint": "15f", "vprop": "15f", "vvar": "30f"},
+                           vprop_meter=None, aux=True)
 
 
 class Oscillator:

@@ -11,8 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from nitka import measure, pumps, spice  # noqa: E402
-from nitka.characterise import bias_levels, oscillator_deck  # noqa: E402
+from nitka import measure, oscillator, pumps, spice  # noqa: E402
+from nitka.characterise import bias_levels  # noqa: E402
 
 DIVIDE = 2
 # The ends of vint's window, where the pumps' headroom is least. A middle point costs a third more time,
@@ -100,11 +100,11 @@ def oscillator_frequencies(folder, vdd, levels, points, name):
     """Frequency at each (band, vint, vprop) point, one kicked-tank transient each, in one ngspice run."""
     control = ["save v(xosc.outp) v(xosc.outn)"]
     for index, (band, vint, vprop) in enumerate(points):
-        control += [f"alter vb{bit} dc={vdd * ((band >> bit) & 1):g}" for bit in range(5)]
+        control += oscillator.band_alters(band, vdd)
         control += [f"alter vvint dc={vint:.5f}", f"alter vvprop dc={vprop:.5f}",
-                    f"tran {TANK_STEP:.4e} {OSC_STOP:.4e} 0 {TANK_STEP:.4e}",
+                    oscillator.transient(OSC_STOP, TANK_STEP),
                     f"wrdata {name}_{index}.txt v(xosc.outp) v(xosc.outn)", "destroy all"]
-    spice.run(oscillator_deck(vdd, levels, "\n".join(control)), folder, name)
+    spice.run(oscillator.bias_fed(vdd, levels, "\n".join(control)), folder, name)
     result = []
     for index, (band, vint, vprop) in enumerate(points):
         time, wave = measure.read_wrdata(folder / f"{name}_{index}.txt")

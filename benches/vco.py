@@ -10,12 +10,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from nitka import characterise, measure, spice  # noqa: E402
+from nitka import characterise, measure, oscillator, spice  # noqa: E402
 
 BANDS = 32
 VINT = (0.35, 0.6, 0.85)
 F_TARGET = 5.0e9
-KICK = 0.05
 PROP_STEP = 0.05
 
 SETTLE = 1.5e-9
@@ -23,7 +22,6 @@ WINDOW = 1.2e-9
 RAMP = 0.1e-9
 CHARGE_WAIT = 20e-9
 
-EN_EDGE = 1e-9
 EDGE = 50e-12
 STARTUP_STOP = 25e-9
 STRESS_STOP = 21e-9
@@ -32,71 +30,18 @@ F_LOWEST_TOP = 4.9e9
 
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
-# load the buffers as the divider and OUTDIV will
-LOADS = """Xw_ckd ckd 0 cparasitic c=6f
-XLdp ckd_load ckd aux aux sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XLdn ckd_load ckd 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-Xw_ckp ckp 0 cparasitic c=4f
-XLpp ckp_load ckp aux aux sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XLpn ckp_load ckp 0 0 sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-Xw_ckn ckn 0 cparasitic c=4f
-XLnp ckn_load ckn aux aux sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XLnn ckn_load ckn 0 0 sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-"""
-
-
 def step_time(fastest):
     """Largest time step that keeps 50 points a cycle of the fastest clock."""
     return 1.0 / (50 * fastest)
 
 
-def inverter(name, output, drive):
-    """A kit inverter on the bench supply, standing in for the logic that drives a control."""
-    return (f"V{name}_drive {name}_drive 0 {drive}\n"
-            f"XP{name} {output} {name}_drive aux aux sg13_lv_pmos w=2u l=0.13u ng=1"
-            " as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
-            f"XN{name} {output} {name}_drive 0 0 sg13_lv_nmos w=1u l=0.13u ng=1"
-            " as=0.34p ad=0.34p ps=2.68u pd=2.68u")
-
-
-def band_levels(band, vdd):
-    """Static levels of the band bits."""
-    return {f"vb{index}": vdd if (band >> index) & 1 else 0.0 for index in range(5)}
-
-
 def deck(vdd, vvar, band, vint, vprop, enable, control, kick=False):
-    levels = band_levels(band, vdd)
-    controls = "\n".join(f"Vb{index} b{index} 0 {levels[f'vb{index}']:g}" for index in range(5))
-    # Kick the tank by 0.05 fC every nanosecond after enable, about its own thermal noise.
-    # An initial condition would leave a current in the coils and ring the tank before enable.
-    noise = f"Ikick 0 xosc.outp PULSE(0 10u {EN_EDGE:.4e} 1p 1p 5p 1n)\n"
-    start = f".ic v(xosc.outp)={KICK} v(xosc.outn)={-KICK}\n"
-    return f"""* oscillator bench
-{spice.includes()}.include models/coil.sp
-.include blocks/osc.sp
-.options klu method=trap
-Vdd vdd 0 {{vdd}}
-Vaux aux 0 {{vdd}}
-Vvvar vvar 0 {vvar:.4f}
-Vvint vint 0 {vint}
-Xw_vint vint 0 cparasitic c=15f
-Vvprop vprop_source 0 {vprop}
-Xw_vprop vprop_source 0 cparasitic c=15f
-Vammeter vprop_source vprop 0
-Iref aux ref_gate 100u
-XMref ref_gate ref_gate 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMsink ibias ref_gate 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-{controls}
-{inverter("en", "en", enable)}
-Xosc vint vprop b0 b1 b2 b3 b4 en ibias vvar ckd ckp ckn vdd 0 osc
-{LOADS}{noise if kick else start}
-.control
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
+    """The oscillator on an ideal tail mirror and a vvar source, its loads and enable on aux, and both
+    supplies at the header's vdd parameter."""
+    return oscillator.deck(vdd, control, title="oscillator bench", feed="mirror", vvar=vvar, band=band,
+                           vint=vint, vprop=vprop, driver="inverter", enable=enable,
+                           start="kick" if kick else "ic", wires={"vint": "15f", "vprop": "15f"},
+                           vprop_meter="oscillator", aux=True, supply="{vdd}")
 
 
 def varactor_bias(folder, vdd):
@@ -120,8 +65,7 @@ print vvar_v
 
 
 def transient(stop, fastest=F_FASTEST):
-    step = step_time(fastest)
-    return f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"
+    return oscillator.transient(stop, step_time(fastest))
 
 
 def band_ceiling(band):
@@ -134,8 +78,7 @@ def tuning(folder, vdd, vvar):
     stop = SETTLE + WINDOW
     control = ["save v(xosc.outp) v(xosc.outn)"]
     for band in range(BANDS):
-        levels = band_levels(band, vdd)
-        control += [f"alter {name} dc={value:g}" for name, value in levels.items()]
+        control += oscillator.band_alters(band, vdd)
         for column, vint in enumerate(VINT):
             control += [f"alter vvint dc={vint}",
                         transient(stop, band_ceiling(band)),
@@ -301,7 +244,7 @@ def proportional(folder, vdd, vvar, band, vint):
 
 def enabled_run(folder, vdd, vvar, band, vint, stop, name, devices):
     """Oscillator enabled at EN_EDGE, with every MOSFET terminal saved."""
-    enable = f"PWL(0 {vdd} {EN_EDGE:.4e} {vdd} {EN_EDGE + EDGE:.4e} 0)"
+    enable = f"PWL(0 {vdd} {oscillator.EN_EDGE:.4e} {vdd} {oscillator.EN_EDGE + EDGE:.4e} 0)"
     nodes = " ".join(vector(node) for node in
                      sorted({node for _, terminals in devices for node in terminals if node != "0"}))
     control = "\n".join([f"save v(en) v(xosc.outp) v(xosc.outn) {nodes}", transient(stop),

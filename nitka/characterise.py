@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nitka import measure as waves, spice
+from nitka import measure as waves, oscillator, spice
 
 FREF = 200e6
 N_VALUES = (25, 26)
@@ -14,43 +14,17 @@ CODES = 16
 NOMINAL_ICP = 7
 VINT_WINDOW = (0.35, 0.85)
 PROP_STEP = 0.05
-KICK = 0.05
-
-# The tank is simulated at 4 ps in every deck that holds it, because trapezoidal integration at 50
-# points a cycle runs it about 0.1% slow, and a band found at another step would sit 5 MHz off.
-TANK_STEP = 4e-12
-SETTLE = 2.5e-9
-WINDOW = 1.5e-9
 
 # The charge on vprop is counted 15 ns after its step, four time constants of the varactor gates'
 # bias resistors.
 RAMP = 0.1e-9
 CHARGE_WAIT = 15e-9
 
-EN_EDGE = 1e-9
 EDGE = 50e-12
 STARTUP_STOP = 40e-9
 # The start-up run times the envelope only, so 25 points a cycle serve it.
 STARTUP_STEP = 8e-12
 FIT_TOLERANCE = 2e-3
-
-OSCILLATOR = """.include sg13g2_stdcell.spice
-.include models/coil.sp
-.include blocks/osc.sp
-"""
-
-# load the buffers as the divider and OUTDIV do
-BUFFER_LOADS = """Xw_ckd ckd 0 cparasitic c=6f
-XLdp ckd_load ckd vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XLdn ckd_load ckd 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-Xw_ckp ckp 0 cparasitic c=4f
-XLpp ckp_load ckp vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XLpn ckp_load ckp 0 0 sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-Xw_ckn ckn 0 cparasitic c=4f
-XLnp ckn_load ckn vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XLnn ckn_load ckn 0 0 sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-"""
-
 
 class Levels:
     """Static levels of the bias block: vcm, vvar and the three preset levels."""
@@ -74,10 +48,6 @@ class Levels:
 def bits(value, count, prefix, vdd):
     return "\n".join(f"V{prefix}{index} {prefix}{index} 0 {vdd * ((value >> index) & 1):g}"
                      for index in range(count))
-
-
-def band_alters(band, vdd):
-    return [f"alter vb{index} dc={vdd * ((band >> index) & 1):g}" for index in range(5)]
 
 
 def printed(log, name):
@@ -119,55 +89,6 @@ op
 
 # Oscillator
 
-def oscillator_deck(vdd, levels, control, band=0, vint=0.6, vprop=None, enable=None, kick=False):
-    """The oscillator and its buffers fed from the bias block, with vint and vprop from sources."""
-    vprop = levels.vcm if vprop is None else vprop
-    enable = vdd if enable is None else enable
-    # Kick the tank by 0.05 fC every nanosecond after enable, about its own thermal noise, so that
-    # it starts from its balanced operating point as on the chip.
-    start = (f"Ikick 0 xosc.outp PULSE(0 10u {EN_EDGE:.4e} 1p 1p 5p 1n)\n" if kick else
-             f".ic v(xosc.outp)={KICK} v(xosc.outn)={-KICK}\n")
-    return f"""* oscillator at the corner
-{spice.includes()}{OSCILLATOR}.options method=trap klu
-Vdd vdd 0 {vdd}
-Xbias vdd ivco icpp icpi iout vcm vvar vmid vlo vhi vdd 0 bias
-XLcpp icpp icpp vdd vdd sg13_lv_pmos w=25u l=1u ng=25 as=4.9p ad=4.9p ps=35.8u pd=35.8u
-XLcpi icpi icpi vdd vdd sg13_lv_pmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
-XLout iout iout vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Vvint vint 0 {vint}
-Xw_vint vint 0 cparasitic c=20f
-Vvprop vprop_source 0 {vprop}
-Vammeter vprop_source vprop 0
-Xw_vprop vprop 0 cparasitic c=20f
-{bits(band, 5, 'b', vdd)}
-Ven en_drive 0 {enable}
-Xen en en_drive vdd 0 sg13g2_buf_2
-Xosc vint vprop b0 b1 b2 b3 b4 en ivco vvar ckd ckp ckn vdd 0 osc
-{BUFFER_LOADS}{start}
-.control
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
-
-
-def transient(stop, step=TANK_STEP):
-    return f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"
-
-
-def tank_frequency(path, start, least_swing=0.2):
-    """Frequency after start, from a tank that still swings least_swing at the end, so that the
-    ringing of a tank that did not start is never taken for its frequency."""
-    time, wave = waves.read_wrdata(path)
-    tank = wave["v(xosc.outp)"] - wave["v(xosc.outn)"]
-    last = time > time[-1] - 0.5e-9
-    if np.max(np.abs(tank[last])) < least_swing:
-        raise waves.MeasureError(f"{Path(path).name}: the tank does not oscillate")
-    return waves.frequency(time, tank, 0.0, start=start)
-
-
 def oscillator_frequencies(folder, vdd, levels, points, name="tune"):
     """Frequency at each (band, vint, vprop) point, one transient each from a kicked tank, in one run.
 
@@ -178,14 +99,14 @@ def oscillator_frequencies(folder, vdd, levels, points, name="tune"):
     control = ["save v(xosc.outp) v(xosc.outn)"]
     for index, (band, vint, vprop) in enumerate(points):
         vprop = levels.vcm if vprop is None else vprop
-        control += band_alters(band, vdd)
+        control += oscillator.band_alters(band, vdd)
         control += [f"alter vvint dc={vint:.5f}", f"alter vvprop dc={vprop:.5f}",
-                    transient(SETTLE + WINDOW),
+                    oscillator.transient(oscillator.SETTLE + oscillator.WINDOW),
                     f"wrdata {name}_{index:02d}.txt v(xosc.outp) v(xosc.outn)", "destroy all"]
-    spice.run(oscillator_deck(vdd, levels, "\n".join(control)), folder, name)
+    spice.run(oscillator.bias_fed(vdd, levels, "\n".join(control)), folder, name)
     results = []
     for index, (band, vint, vprop) in enumerate(points):
-        frequency = tank_frequency(Path(folder) / f"{name}_{index:02d}.txt", SETTLE)
+        frequency = oscillator.tank_frequency(Path(folder) / f"{name}_{index:02d}.txt", oscillator.SETTLE)
         print(f"  band {band:2d} vint {vint:.4f} V: {frequency / 1e9:.4f} GHz", flush=True)
         results.append(frequency)
     return results
@@ -364,17 +285,17 @@ def proportional_gain(folder, vdd, levels, points):
 def vprop_capacitance(folder, vdd, levels, band, vint):
     """Charge that the oscillator takes on vprop per volt, from one ramp of vprop by 2 PROP_STEP."""
     low, high = levels.vcm - PROP_STEP, levels.vcm + PROP_STEP
-    ramp = f"PWL(0 {low:.5f} {SETTLE:.4e} {low:.5f} {SETTLE + RAMP:.4e} {high:.5f})"
-    stop = SETTLE + RAMP + CHARGE_WAIT
-    control = "\n".join(["save v(xosc.outp) v(xosc.outn) i(vammeter)", transient(stop),
+    ramp = f"PWL(0 {low:.5f} {oscillator.SETTLE:.4e} {low:.5f} {oscillator.SETTLE + RAMP:.4e} {high:.5f})"
+    stop = oscillator.SETTLE + RAMP + CHARGE_WAIT
+    control = "\n".join(["save v(xosc.outp) v(xosc.outn) i(vammeter)", oscillator.transient(stop),
                          "wrdata ramp.txt v(xosc.outp) v(xosc.outn) i(vammeter)"])
     print(f"ramping vprop by {2 * PROP_STEP * 1e3:.0f} mV in band {band}", flush=True)
-    spice.run(oscillator_deck(vdd, levels, control, band, vint, ramp), folder, f"ramp_{band}")
+    spice.run(oscillator.bias_fed(vdd, levels, control, band, vint, ramp), folder, f"ramp_{band}")
     time, wave = waves.read_wrdata(Path(folder) / "ramp.txt")
     tank = wave["v(xosc.outp)"] - wave["v(xosc.outn)"]
-    before = time < SETTLE
-    period = 1 / waves.frequency(time[before], tank[before], 0.0, start=SETTLE - WINDOW)
-    capacitance = step_charge(time, wave["i(vammeter)"], SETTLE, stop, period) / (high - low)
+    before = time < oscillator.SETTLE
+    period = 1 / waves.frequency(time[before], tank[before], 0.0, start=oscillator.SETTLE - oscillator.WINDOW)
+    capacitance = step_charge(time, wave["i(vammeter)"], oscillator.SETTLE, stop, period) / (high - low)
     if not capacitance > 0:
         raise waves.MeasureError(f"the oscillator takes {capacitance:g} F on vprop")
     print(f"  {capacitance * 1e15:.1f} fF of oscillator on vprop", flush=True)
@@ -413,11 +334,11 @@ def startup_time(time, tank, enable, level, tail=2e-9):
 
 def oscillator_startup(folder, vdd, levels, band, vint):
     """vco_en to 90% of the final swing, with the bias running as in standby."""
-    enable = f"PWL(0 0 {EN_EDGE:.4e} 0 {EN_EDGE + EDGE:.4e} {vdd})"
-    control = "\n".join(["save v(en) v(xosc.outp) v(xosc.outn)", transient(STARTUP_STOP, STARTUP_STEP),
+    enable = f"PWL(0 0 {oscillator.EN_EDGE:.4e} 0 {oscillator.EN_EDGE + EDGE:.4e} {vdd})"
+    control = "\n".join(["save v(en) v(xosc.outp) v(xosc.outn)", oscillator.transient(STARTUP_STOP, STARTUP_STEP),
                          "wrdata startup.txt v(en) v(xosc.outp) v(xosc.outn)"])
     print(f"starting the oscillator in band {band}", flush=True)
-    spice.run(oscillator_deck(vdd, levels, control, band, vint, enable=enable, kick=True), folder, "startup")
+    spice.run(oscillator.bias_fed(vdd, levels, control, band, vint, enable=enable, kick=True), folder, "startup")
     time, wave = waves.read_wrdata(Path(folder) / "startup.txt")
     tank = wave["v(xosc.outp)"] - wave["v(xosc.outn)"]
     seconds = startup_time(time, tank, wave["v(en)"], vdd / 2)

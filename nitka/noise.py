@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nitka import characterise, measure, spice
+from nitka import measure, oscillator, spice
 
 BASIS = ("estimate from the simulated impulse sensitivity (charge kicks in one transient) and device noise "
          "(.noise at the cycle's bias points), not a simulated phase noise")
@@ -458,8 +458,8 @@ def noise_control(outputs, source):
 
 
 def kick_run(folder, vdd, levels, band, vint, stop, schedule, name, scale, vectors):
-    control = f"save {vectors}\n{characterise.transient(stop)}\nwrdata {name}.txt {vectors}"
-    deck = characterise.oscillator_deck(vdd, levels, control, band, vint)
+    control = f"save {vectors}\n{oscillator.transient(stop)}\nwrdata {name}.txt {vectors}"
+    deck = oscillator.bias_fed(vdd, levels, control, band, vint)
     deck = deck.replace(".control\n", kick_sources(schedule, scale) + ".control\n", 1)
     spice.run(deck, folder, name)
     return measure.read_wrdata(Path(folder) / f"{name}.txt")
@@ -557,7 +557,7 @@ Efm_vpp fm2 fm3 xosc.xcore.vp_p 0 {-kvp / 2:.6e}
 Efm_vpn fm3 0 xosc.xcore.vp_n 0 {-kvp / 2:.6e}
 """
     control = noise_control((("tank", "v(s_outp)"), ("mirror", "v(s_tail)"), ("fm", "v(fm)")), "vnoise_in")
-    deck = characterise.oscillator_deck(vdd, levels, control, band, vint)
+    deck = oscillator.bias_fed(vdd, levels, control, band, vint)
     # KLU breaks .noise, so the deck runs on the default solver
     deck, count = re.subn(r"^(\.options[^\n]*?)\s+klu\b", r"\1", deck, flags=re.M | re.I)
     if count != 1 or re.search(r"^\.options[^\n]*\bklu\b", deck, re.M | re.I):
@@ -583,13 +583,13 @@ def gains(folder, vdd, levels, band, vint):
     for index, (vi, vp, currents) in enumerate(points):
         control += [f"alter vvint dc={vi:.5f}", f"alter vvprop dc={vp:.5f}"]
         control += [f"alter istep_{node} dc={currents.get(node, 0.0):.4e}" for node in nodes]
-        control += [characterise.transient(characterise.SETTLE + characterise.WINDOW),
+        control += [oscillator.transient(oscillator.SETTLE + oscillator.WINDOW),
                     f"wrdata gains_{index}.txt v(xosc.outp) v(xosc.outn)", "destroy all"]
-    deck = characterise.oscillator_deck(vdd, levels, "\n".join(control), band, vint)
+    deck = oscillator.bias_fed(vdd, levels, "\n".join(control), band, vint)
     sources = "".join(f"Istep_{node} 0 xosc.{node} dc 0\n" for node in nodes)
     deck = deck.replace(".control\n", sources + ".control\n", 1)
     spice.run(deck, folder, "gains")
-    frequencies = [characterise.tank_frequency(Path(folder) / f"gains_{index}.txt", characterise.SETTLE)
+    frequencies = [oscillator.tank_frequency(Path(folder) / f"gains_{index}.txt", oscillator.SETTLE)
                    for index in range(len(points))]
     nominal, raised, pushed = frequencies[:3]
     kvi, kvp = (raised - nominal) / GAIN_STEP, (pushed - nominal) / GAIN_STEP

@@ -1,6 +1,8 @@
 """Known answers of the oscillator noise estimate"""
 
 import math
+import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -257,6 +259,14 @@ class Spectra(unittest.TestCase):
     def test_devices_that_miss_the_total_fail(self):
         with self.assertRaises(NoiseError):
             noise.device_spectra(self.broken(lambda text: text.replace("\t5.0e-10\n", "\t6.0e-10\n")))
+
+
+class Imports(unittest.TestCase):
+    def test_noise_builds_its_decks_without_characterise(self):
+        print("noise imports the oscillator deck alone")
+        check = "import sys; import nitka.noise; sys.exit('nitka.characterise' in sys.modules)"
+        run = subprocess.run([sys.executable, "-c", check], cwd=Path(__file__).resolve().parents[1])
+        self.assertEqual(run.returncode, 0)
 
 
 if __name__ == "__main__":

@@ -27,6 +27,15 @@ PUMP_STEP = 100e-12
 # Start the pump transient from a 1 ps print step. From 4 ps, its first step stopped at 40 fs (time step
 # too small) in some mismatch samples at slow.
 PRINT_STEP = 1e-12
+# The pump bench's runs give the PFD its two pulses sooner, because they and the warm-up edge cost
+# ngspice as much as a measured cycle. The warm-up cycle keeps the reference period ahead of the
+# measured ones, and the figures moved by under 0.1 ps.
+RUN_FIRST_FALL = 0.35e-9
+RUN_PRE_PULSE = 0.3e-9
+RUN_LEAD = 0.8e-9
+# Let the step of the pump bench's runs grow to 1 ns. The cap binds only in the quiet half-periods,
+# since trtol=1 holds the step to 5 to 20 ps wherever a block switches.
+RUN_MAX_STEP = 1e-9
 
 # Go straight to source stepping for the operating point. Gmin stepping fails on these decks after some
 # 2000 iterations and source stepping then converges anyway, in under 500. KLU is left out: with it,
@@ -35,6 +44,9 @@ OPTIONS = ".options method=trap gminsteps=0"
 # Hold the truncation error tight. At the default trtol the PFD's pulses came out 24 ps longer and the
 # integral pump's charge 1 fC off; with trtol=1 the charge agrees within 0.02 fC with reltol=1e-4.
 TRAN_OPTIONS = OPTIONS + " minbreak=1e-13 trtol=1"
+# Skip plain Newton in the pump bench's runs as well. On the samples tried it added 50 to 200 iterations
+# to each operating point, which source stepping found in any case.
+RUN_OPTIONS = TRAN_OPTIONS + " noopiter"
 
 # largest distance of vint from its setting in a pump run
 VINT_TOLERANCE = 2e-3
@@ -230,7 +242,7 @@ def driver(name, vdd, transitions):
             f"X{name}_buffer {name} {name}_drive vdd 0 sg13g2_buf_2\n")
 
 
-def schedule(offsets):
+def schedule(offsets, first_fall=FIRST_FALL, pre_pulse=PRE_PULSE, lead=LEAD):
     """Edges of ref and fb for one fb offset a cycle, and the rising ref edge of each cycle.
 
     Two short pulses before the first cycle let the PFD retime its enable on their falling
@@ -238,8 +250,10 @@ def schedule(offsets):
     """
     if len(offsets) == 0:
         raise measure.MeasureError("no cycle to schedule")
-    pre = [(FIRST_FALL, False), (FIRST_FALL + PRE_PULSE, True), (FIRST_FALL + 2 * PRE_PULSE, False)]
-    rises = [FIRST_FALL + 2 * PRE_PULSE + LEAD + index * T_REF for index in range(len(offsets))]
+    if not (first_fall > 0 and pre_pulse > 0 and lead > 0):
+        raise measure.MeasureError("the pulses before the first cycle need positive times")
+    pre = [(first_fall, False), (first_fall + pre_pulse, True), (first_fall + 2 * pre_pulse, False)]
+    rises = [first_fall + 2 * pre_pulse + lead + index * T_REF for index in range(len(offsets))]
     ref = pre[:]
     fb = [(time + offsets[0], high) for time, high in pre]
     for index, (rise, offset) in enumerate(zip(rises, offsets)):
@@ -258,7 +272,7 @@ def pump_deck(vdd, vints, ref_edges, fb_edges, stop, icp=NOMINAL_ICP):
     """
     runs = []
     for index, vint in enumerate(vints):
-        runs += [f"alter vint_set dc={vint:.5f}", f"tran {PRINT_STEP:.0e} {stop:.4e} 0 {PUMP_STEP:.0e}",
+        runs += [f"alter vint_set dc={vint:.5f}", f"tran {PRINT_STEP:.0e} {stop:.4e} 0 {RUN_MAX_STEP:.0e}",
                  f"wrdata pump_{index}.txt v(ref) v(fb) v(up) v(dn) i(vprop_meter) i(vint_meter) v(vprop) v(vint)",
                  "destroy all"]
     control = "\n".join(runs)
@@ -303,7 +317,7 @@ Xw_vint vint 0 cparasitic c=20f
 * vint sits within 0.9 mV, and the 0.5 us time constant on Ci still leaves the cycles alone.
 Vint_set vint_set 0 {vints[0]:.4f}
 Rint_set vint_set vint 1e4
-{TRAN_OPTIONS}
+{RUN_OPTIONS}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -375,7 +389,7 @@ def pump_runs(folder, vdd, vints, offsets, warm=1, icp=NOMINAL_ICP, name=None):
     ripple phasors of vprop and vint at the reference frequency.
     """
     cycles = [offsets[0]] * warm + list(offsets)
-    ref_edges, fb_edges, rises = schedule(cycles)
+    ref_edges, fb_edges, rises = schedule(cycles, RUN_FIRST_FALL, RUN_PRE_PULSE, RUN_LEAD)
     stop = rises[-1] + T_REF / 2
     if name is None:
         name = "pump_" + "_".join(f"{vint:.2f}" for vint in vints)
@@ -411,7 +425,11 @@ def pump_runs(folder, vdd, vints, offsets, warm=1, icp=NOMINAL_ICP, name=None):
 
 
 def cycle_figures(path, vdd, cycles, rises, warm, name):
-    """Figures of each measured cycle of one transient."""
+    """Figures of each measured cycle of one transient.
+
+    Each measured cycle's window runs from half a period before its rising ref edge to half a period
+    after. The warm cycles get no window, so their edges may come sooner than half a period into the run.
+    """
     time, wave = measure.read_wrdata(path)
     half = vdd / 2
     edges = {"ref": measure.crossings(time, wave["v(ref)"], half),
@@ -420,17 +438,20 @@ def cycle_figures(path, vdd, cycles, rises, warm, name):
              "UP falling": measure.crossings(time, wave["v(up)"], half, "fall"),
              "DN rising": measure.crossings(time, wave["v(dn)"], half),
              "DN falling": measure.crossings(time, wave["v(dn)"], half, "fall")}
-    starts = [rise - T_REF / 2 for rise in rises] + [rises[-1] + T_REF / 2]
+    if len(rises) != len(cycles) or not 0 <= warm < len(cycles):
+        raise measure.MeasureError(f"{name}: {len(rises)} rising edges for {len(cycles)} cycles, {warm} warm")
+    starts = [rise - T_REF / 2 for rise in rises[warm:]] + [rises[-1] + T_REF / 2]
     integral = window_charges(time, wave["i(vint_meter)"], starts)
     proportional = window_charges(time, wave["i(vprop_meter)"], starts)
 
     results = []
     for index in range(warm, len(cycles)):
-        start, end = starts[index], starts[index] + T_REF
+        window = index - warm
+        start, end = starts[window], starts[window] + T_REF
         found = {label: single_edge(times, start, end, f"{name}: {label}") for label, times in edges.items()}
         cycle = {"offset": found["fb"] - found["ref"],
-                 "charge": integral[index],
-                 "prop_charge": proportional[index],
+                 "charge": integral[window],
+                 "prop_charge": proportional[window],
                  "up": found["UP falling"] - found["UP rising"],
                  "dn": found["DN falling"] - found["DN rising"],
                  "both": overlap(found["UP rising"], found["UP falling"],

@@ -122,6 +122,16 @@ class Edges(unittest.TestCase):
         with self.assertRaises(MeasureError):
             pumps.schedule([])
 
+    def test_schedule_with_sooner_pulses(self):
+        ref, fb, rises = pumps.schedule([-18e-12, -18e-12, 2e-12], 0.35e-9, 0.3e-9, 0.8e-9)
+        np.testing.assert_allclose(rises, [1.75e-9, 6.75e-9, 11.75e-9], atol=1e-18)
+        np.testing.assert_allclose([time for time, high in ref if not high][:2], [0.35e-9, 0.95e-9], atol=1e-18)
+        self.assertEqual(ref[1], (0.65e-9, True))
+        np.testing.assert_allclose([time for time, _ in fb][:3], [0.332e-9, 0.632e-9, 0.932e-9], atol=1e-18)
+        for timing in ((0.0, 0.3e-9, 0.8e-9), (0.35e-9, -0.3e-9, 0.8e-9), (0.35e-9, 0.3e-9, 0.0)):
+            with self.assertRaises(MeasureError):
+                pumps.schedule([0.0, 0.0], *timing)
+
 
 class Noise(unittest.TestCase):
     def test_density_interpolates_on_log_scales(self):
@@ -230,6 +240,42 @@ class CycleFigures(unittest.TestCase):
         self.assertAlmostEqual(cycles[0]["both"] * 1e12, 430.0, delta=0.01)
         self.assertAlmostEqual(abs(cycles[1]["vprop"]) * 1e3, 1.0, delta=1e-3)
         self.assertAlmostEqual(cycles[1]["vint_level"], 0.6, places=9)
+
+    def test_warm_cycle_inside_the_first_half_period(self):
+        offsets = [-15e-12, -15e-12, 5e-12]
+        ref_edges, fb_edges, rises = pumps.schedule(offsets, 0.35e-9, 0.3e-9, 0.8e-9)
+        self.assertLess(rises[0], pumps.T_REF / 2)
+        time = np.arange(0, rises[-1] + pumps.T_REF / 2 + 5e-12, 1e-12)
+
+        def clock(edges):
+            level = np.full_like(time, 1.2)
+            for edge, high in edges:
+                ramp = np.clip((time - edge) / 10e-12 + 0.5, 0, 1)
+                level = np.where(time > edge - 5e-12, 1.2 * (ramp if high else 1 - ramp), level)
+            return level
+
+        width = 0.41e-9
+        up = sum(pulse(time, rise, width, 1.2) for rise in rises)
+        dn = sum(pulse(time, rise + offset, width - offset, 1.2) for rise, offset in zip(rises, offsets))
+        # 300 uA into vint while UP alone is on, so a lead of 5 ps gives 1.5 fC
+        integral = sum(pulse(time, rise, width, 300e-6) - pulse(time, rise + offset, width - offset, 300e-6)
+                       for rise, offset in zip(rises, offsets))
+        columns = {"v(ref)": clock(ref_edges), "v(fb)": clock(fb_edges), "v(up)": up, "v(dn)": np.clip(dn, 0, 1.2),
+                   "i(vprop_meter)": np.zeros_like(time), "i(vint_meter)": integral,
+                   "v(vprop)": np.full_like(time, 0.6), "v(vint)": np.full_like(time, 0.85)}
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, time, columns)
+            cycles = pumps.cycle_figures(path, 1.2, offsets, rises, 1, "synthetic")
+            with self.assertRaises(MeasureError):
+                pumps.cycle_figures(path, 1.2, offsets, rises, 0, "synthetic")
+            with self.assertRaises(MeasureError):
+                pumps.cycle_figures(path, 1.2, offsets, rises[1:], 1, "synthetic")
+        self.assertEqual(len(cycles), 2)
+        self.assertAlmostEqual(cycles[0]["charge"] * 1e15, -4.5, delta=0.01)
+        self.assertAlmostEqual(cycles[1]["charge"] * 1e15, 1.5, delta=0.01)
+        self.assertAlmostEqual(cycles[0]["offset"] * 1e12, -15.0, delta=0.01)
+        self.assertAlmostEqual(cycles[1]["offset"] * 1e12, 5.0, delta=0.01)
+        self.assertAlmostEqual(cycles[0]["vint_level"], 0.85, places=9)
 
     def test_missing_column_fails(self):
         offsets = [0.0, 0.0]

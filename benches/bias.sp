@@ -76,6 +76,8 @@ echo "iout_ua = $&iout_ua"
 echo "power_uw = $&power_uw"
 echo "vcm_shift_mv = $&vcm_shift_mv"
 echo "vcm_ripple_mv = $&vcm_ripple_mv"
+* print the run's cost
+rusage all
 .endc
 
 .end

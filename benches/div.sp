@@ -197,5 +197,7 @@ if (cycles < 30.5) | (cycles > 31.5)
 end
 let tprev = tnext
 print miscounts latency_ps
+* print the run's cost
+rusage all
 .endc
 .end

@@ -36,21 +36,33 @@ def header(folder, temperature):
     return path
 
 
-def deck(header_path, vdd, band, vint, control):
-    """Oscillator fed by the bias block, ivco and vvar both, as on the chip."""
-    return oscillator.deck(vdd, control, title="oscillator drift bench", header=header_path,
-                           feed="metered bias", band=band, vint=f"{vint:.4f}", vprop=vdd / 2, driver="inverter",
+def deck(header_path, vdd, temperature):
+    """Oscillator fed by the bias block, ivco and vvar both, as on the chip, with band and vint set by
+    alter before each run."""
+    return oscillator.deck(vdd, None, title=f"oscillator drift bench at {temperature} C", header=header_path,
+                           feed="metered bias", band=0, vint=f"{vdd / 2:.4f}", vprop=vdd / 2, driver="inverter",
                            enable=0, start="ic", wires={"vint": "15f", "vprop": "15f", "vvar": "30f"},
                            vprop_meter=None, aux=True)
 
 
 class Oscillator:
-    """Frequency at one band, vint and temperature, each point its own run and kept."""
+    """Frequency at one band, vint and temperature, each point a run of its own and kept.
+
+    The deck of each temperature is loaded once into one ngspice session, because loading the kit costs
+    about 0.5 CPU-s, an eighth of a run.
+    """
+
+    VECTORS = "v(xosc.outp) v(xosc.outn) i(vivco) v(vvar)"
 
     def __init__(self, folder, vdd):
         self.folder = folder
         self.vdd = vdd
-        self.headers = {temperature: header(folder, temperature) for temperature in TEMPERATURES}
+        self.session = spice.Session(folder)
+        self.session.commands("init", ["set wr_singlescale", "set wr_vecnames"])
+        for temperature in TEMPERATURES:
+            name = circuit_name(temperature)
+            self.session.load(deck(header(folder, temperature), vdd, temperature), name)
+            self.session.commands(name, [f"save {self.VECTORS}"])
         self.known = {}
 
     def frequency(self, temperature, band, vint):
@@ -58,10 +70,13 @@ class Oscillator:
         if key in self.known:
             return self.known[key]
         name = f"osc_t{temperature}_b{band:02d}_v{vint:.4f}".replace("-", "m")
-        control = "\n".join(["save v(xosc.outp) v(xosc.outn) i(vivco) v(vvar)",
-                             vco.transient(vco.SETTLE + WINDOW, vco.band_ceiling(band)),
-                             f"wrdata {name}.txt v(xosc.outp) v(xosc.outn) i(vivco) v(vvar)"])
-        spice.run(deck(self.headers[temperature], self.vdd, band, vint, control), self.folder, name)
+        self.session.select(circuit_name(temperature))
+        control = oscillator.band_alters(band, self.vdd) + [
+            f"alter vvint dc={vint:.4f}",
+            vco.transient(vco.SETTLE + WINDOW, vco.band_ceiling(band)),
+            f"wrdata {self.folder / name}.txt {self.VECTORS}",
+            "destroy all"]
+        self.session.run(name, control)
         time, wave = measure.read_wrdata(self.folder / f"{name}.txt")
         ivco = measure.average(time, wave["i(vivco)"], vco.SETTLE, time[-1])
         if ivco < IVCO_LEAST:
@@ -73,6 +88,10 @@ class Oscillator:
               f" (ivco {ivco * 1e6:.1f} uA, vvar {vvar:.3f} V)", flush=True)
         self.known[key] = frequency
         return frequency
+
+
+def circuit_name(temperature):
+    return f"osc_t{temperature}".replace("-", "m")
 
 
 def search_band(oscillator, temperature, target, vmid):

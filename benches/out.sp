@@ -30,13 +30,13 @@ xbiasref biasref biasref 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u p
 xbiassink ibias biasref 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * out_en from the logic
-* Each edge is centred on its nominal time. The first pass sets shift to a rising edge of out, so the first
-* edge lands 50 ps after one and the others at 180 ps and 300 ps.
+* Each edge is centred on its nominal time. The settling pass moves the delay to a rising edge of out, so the
+* first edge lands 50 ps after one and the others at 180 ps and 300 ps.
 .param tout=2/fin
-.param t1={shift+10*tout+50p} t2={shift+15*tout+50p} t3={shift+20*tout+180p}
-.param t4={shift+25*tout+180p} t5={shift+30*tout+300p} t6={shift+35*tout+300p}
+.param t1={10*tout+50p} t2={15*tout+50p} t3={20*tout+180p}
+.param t4={25*tout+180p} t5={30*tout+300p} t6={35*tout+300p}
 ven enset 0 pwl(0 {vdd} {t1-20p} {vdd} {t1+20p} 0 {t2-20p} 0 {t2+20p} {vdd} {t3-20p} {vdd} {t3+20p} 0
-+ {t4-20p} 0 {t4+20p} {vdd} {t5-20p} {vdd} {t5+20p} 0 {t6-20p} 0 {t6+20p} {vdd})
++ {t4-20p} 0 {t4+20p} {vdd} {t5-20p} {vdd} {t5+20p} 0 {t6-20p} 0 {t6+20p} {vdd}) td={shift}
 ren enset en 200
 xwireen en 0 cparasitic c=5f
 
@@ -51,8 +51,11 @@ xspine near far 0 spine
 
 .control
 * find a rising edge of out
+* The run pauses after the settling pass and carries on with the enable sequence, so that those 4.6 ns are
+* simulated once.
 echo "out: settling pass"
-tran 1p 4.6n 0 2p
+stop when time > 4.6e-9
+tran 1p 21n 0 2p
 let vh = v(vdd)[0]/2
 let tin1 = -1
 let tin2 = -1
@@ -66,15 +69,20 @@ if tedge < 0
 end
 let tperiod = 2*(tin2-tin1)
 let tstop = tedge + 41*tperiod
+if tstop > 21e-9
+  echo "error: the enable sequence ends after the run"
+  quit 1
+end
 set edgetime = "$&tedge"
 set periodtime = "$&tperiod"
 set stoptime = "$&tstop"
-alterparam shift = $&tedge
-reset
 
 * run the sequence
 echo "out: enable sequence"
-tran 1p $stoptime 0 2p
+alter @ven[td] = $&tedge
+delete all
+stop when time > $stoptime
+resume
 let vsup = v(vdd)[0]
 let vh = vsup/2
 let vlo = 0.2*vsup
@@ -177,5 +185,7 @@ echo "runt_pulses = $&runts"
 echo "shortest_pulse_pct = $&shortest"
 echo "en_phase_ps = $&en_phase_ps"
 echo "out: enable edges fall, rise, fall, rise, fall, rise at $&enphase ps after a rising edge of out"
+* print the run's cost
+rusage all
 .endc
 .end

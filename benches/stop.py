@@ -21,17 +21,24 @@ STOP = 27e-9
 # Three stops a third of a core period apart, about 130 ps at 2.55 GHz.
 OFFSETS = (0.0, 130e-12, 260e-12)
 AFTER = 4e-9
+# Run once to 0.1 ns before the first stop and carry that run on for each stop in a child process forked
+# from its state, because the three runs are the same for 26.9 of their 31 ns.
+SHARED_MARGIN = 0.1e-9
 EDGE = 50e-12
 RUNNING_LEAST = 4
 VECTORS = ["v(spine)", "v(vco_en)", "v(out_en)"]
 
 
-def pwl(vdd, rise, fall):
-    return (f"PWL(0 0 {rise:.4e} 0 {rise + EDGE:.4e} {vdd} {fall:.4e} {vdd} {fall + EDGE:.4e} 0)")
+def pwl(vdd, rise, fall=None):
+    """An enable that rises at rise and, where fall is given, falls there."""
+    points = f"0 0 {rise:.4e} 0 {rise + EDGE:.4e} {vdd}"
+    if fall is not None:
+        points += f" {fall:.4e} {vdd} {fall + EDGE:.4e} 0"
+    return points
 
 
-def deck(vdd, stop):
-    """Oscillator, OUTDIV, OUTDRV and the spine, with vco_en and out_en falling together at stop."""
+def deck(vdd):
+    """Oscillator, OUTDIV, OUTDRV and the spine with both enables held high, for alter to drop them."""
     bits = "\n".join(f"Vb{index} b{index} 0 {vdd if (BAND >> index) & 1 else 0}" for index in range(5))
     return f"""* oscillator stopped by a reset with the core clock running
 {spice.includes()}.include sg13g2_stdcell.spice
@@ -54,10 +61,10 @@ Xw_vprop vprop 0 cparasitic c=20f
 {bits}
 
 * enables from CTRL's output flops, both cleared by the same reset
-Vvco_en vco_drive 0 {pwl(vdd, VCO_ON, stop)}
+Vvco_en vco_drive 0 PWL({pwl(vdd, VCO_ON)})
 Rvco_en vco_drive vco_in 200
 Xvco_en vco_en vco_in vdd 0 sg13g2_buf_1
-Vout_en out_drive 0 {pwl(vdd, OUT_ON, stop)}
+Vout_en out_drive 0 PWL({pwl(vdd, OUT_ON)})
 Rout_en out_drive out_in 200
 Xout_en out_en out_in vdd 0 sg13g2_buf_1
 Xw_en out_en 0 cparasitic c=5f
@@ -76,16 +83,18 @@ Xoutdiv ckp ckn out_en iout core vdd 0 outdiv
 Xw_core core 0 cparasitic c=4f
 Xoutdrv core spine_near vdd 0 outdrv
 Xspine spine_near spine 0 spine
-
-.control
-set wr_singlescale
-set wr_vecnames
-save {' '.join(VECTORS)}
-{vco.transient(stop + AFTER)}
-wrdata stop.txt {' '.join(VECTORS)}
-.endc
 .end
 """
+
+
+def stop_lines(vdd, stop, folder, name):
+    """Control lines that drop both enables at stop, carry the run on to AFTER past it, and write the spine."""
+    return ["delete all",
+            f"alter @vvco_en[pwl] = [ {pwl(vdd, VCO_ON, stop)} ]",
+            f"alter @vout_en[pwl] = [ {pwl(vdd, OUT_ON, stop)} ]",
+            f"stop when time > {stop + AFTER:.4e}",
+            "resume",
+            f"wrdata {Path(folder) / name}.txt {' '.join(VECTORS)}"]
 
 
 def stop_pulses(time, wave, vdd, stop, share=wake.RUNT_SHARE):
@@ -119,13 +128,23 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"stop bench at {corner}, vdd {vdd} V", flush=True)
 
-    # stop at three phases of the core clock
+    # run to just before the first stop once, then stop at three phases of the core clock from there
+    session = spice.Session(folder)
+    session.commands("init", ["set wr_singlescale", "set wr_vecnames"])
+    session.load(deck(vdd), "stop")
+    last = STOP + max(OFFSETS) + AFTER
+    log = session.run("running", [f"save {' '.join(VECTORS)}", f"stop when time > {STOP - SHARED_MARGIN:.4e}",
+                                  vco.transient(last)], paused=True)
+    if spice.PAUSED not in log:
+        raise spice.SimulationError("the run did not pause before the first stop")
     pulses, runts, halves = 0, 0, []
     for index, offset in enumerate(OFFSETS):
         stop = STOP + offset
         name = f"stop_{index}"
-        spice.run(deck(vdd, stop), folder / name, "stop")
-        time, wave = measure.read_wrdata(folder / name / "stop.txt")
+        session.fork(name, stop_lines(vdd, stop, folder, name), paused=True)
+        time, wave = measure.read_wrdata(folder / f"{name}.txt")
+        if time[-1] < stop + AFTER - 1e-12:
+            raise measure.MeasureError(f"{name} ends {(time[-1] - stop) * 1e9:.3f} ns after the stop")
         half, ending, found = stop_pulses(time, wave["v(spine)"], vdd, stop)
         print(f"  stop at {stop * 1e9:.3f} ns: half-period {half * 1e12:.1f} ps, {ending} pulses end after it,"
               f" {found} runts", flush=True)

@@ -122,7 +122,8 @@ def start_lines(start):
 
 def deck(vdd, control, *, title, feed, band, vint, vprop, driver, enable, start, wires, vprop_meter,
          aux, vvar=None, header=None, supply=None):
-    """The oscillator with its buffers loaded, vint and vprop from sources, and control run on it.
+    """The oscillator with its buffers loaded, vint and vprop from sources, and control run on it, or no
+    control section where control is None.
 
     aux puts the buffer loads, the enable driver and the mirror's reference on a supply of their own,
     so that i(vdd) is the oscillator's alone. wires maps vint, vprop and vvar to their wire loads, and
@@ -138,6 +139,12 @@ def deck(vdd, control, *, title, feed, band, vint, vprop, driver, enable, start,
     power = f"Vdd vdd 0 {supply}\n" + (f"Vaux aux 0 {supply}\n" if aux else "")
     vvar_wire = f"Xw_vvar vvar 0 cparasitic c={wires['vvar']}\n" if "vvar" in wires else ""
     vint_wire = f"Xw_vint vint 0 cparasitic c={wires['vint']}\n" if "vint" in wires else ""
+    control = "" if control is None else f""".control
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+"""
     return f"""* {title}
 {includes(header)}{cells}.include models/coil.sp
 .include blocks/osc.sp
@@ -146,12 +153,7 @@ def deck(vdd, control, *, title, feed, band, vint, vprop, driver, enable, start,
 {vint_wire}{vprop_lines(vprop, vprop_meter, wires.get('vprop'))}{feed_tail}{band_sources(band, vdd)}
 {enable_lines(driver, enable, rail)}Xosc vint vprop b0 b1 b2 b3 b4 en {tail} vvar ckd ckp ckn vdd 0 osc
 {BUFFER_LOADS.format(supply=rail)}{start_lines(start)}
-.control
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
+{control}.end
 """
 
 

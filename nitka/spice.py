@@ -1,7 +1,9 @@
 """ngspice runs for the command benches"""
 
+import ctypes
 import os
 import re
+import resource
 import subprocess
 import threading
 from pathlib import Path
@@ -76,17 +78,24 @@ def usage(log):
 
 def record(folder, name, cpu, log):
     """Add the run's CPU seconds and counts to the cost record of the bench's folder."""
+    try:
+        counts = usage(log)
+    except SimulationError:
+        counts = None
+    record_counts(folder, name, cpu, counts)
+
+
+def record_counts(folder, name, cpu, counts):
+    """Add a row of CPU seconds and counts, or of CPU seconds alone where counts is None."""
     top = Path(os.environ.get("SIGNOFF_DIR", folder))
     try:
         run_name = (Path(folder) / name).resolve().relative_to(top.resolve())
     except ValueError:
         run_name = Path(folder) / name
-    try:
-        counts = usage(log)
+    row = ["", "", "", ""]
+    if counts is not None:
         row = [f"{counts['analysis_s']:.2f}", str(counts["points"]), str(counts["rejected"]),
                str(counts["iterations"])]
-    except SimulationError:
-        row = ["", "", "", ""]
     with record_lock:
         path = top / RECORD
         new = not path.exists()
@@ -114,12 +123,9 @@ def run(deck, folder, name):
     record(folder, name, resources.ru_utime + resources.ru_stime, log)
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {process.returncode}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered or "aborted" in lowered:
-            raise SimulationError(f"{name}: {line.strip()}")
-        if "timestep too small" in lowered or " failed!" in lowered:
-            raise SimulationError(f"{name}: {line.strip()}")
+    problem = failure(log)
+    if problem:
+        raise SimulationError(f"{name}: {problem}")
     return log
 
 
@@ -146,3 +152,151 @@ def cpu_seconds():
     """CPU time of this process and of every ngspice it has waited for."""
     times = os.times()
     return times.user + times.system + times.children_user + times.children_system
+
+
+# ngspice as a library in this process
+
+LIBRARY = "libngspice.so.0"
+PAUSED = "condition met: stop"
+_PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def failure(text, paused=False):
+    """The first line of ngspice's output that voids a run, or None. A pause at a breakpoint prints
+    'simulation interrupted', which a run that asked for the pause accepts."""
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "aborted" in lowered:
+            return line.strip()
+        if "timestep too small" in lowered or " failed!" in lowered:
+            return line.strip()
+        if "simulation interrupted" in lowered and not (paused and PAUSED in text):
+            return line.strip()
+    return None
+
+
+def usage_delta(before, after):
+    """Counts of the runs between two rusage blocks of one circuit, whose counts add up."""
+    delta = {key: after[key] - before.get(key, 0) for key in USAGE_FIELDS}
+    if any(value < 0 for value in delta.values()):
+        raise SimulationError("a count of the rusage block went down within one circuit")
+    return delta
+
+
+def own_cpu():
+    times = resource.getrusage(resource.RUSAGE_SELF)
+    return times.ru_utime + times.ru_stime
+
+
+class Session:
+    """ngspice's shared library in this process, for runs that keep a circuit loaded between analyses,
+    or pause one and carry it on in forked children, each from the same state.
+
+    The library holds one simulator a process, so a process opens one session.
+    """
+
+    opened = False
+
+    def __init__(self, folder):
+        if Session.opened:
+            raise SimulationError("ngspice's library is already open in this process")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        try:
+            self.library = ctypes.CDLL(LIBRARY)
+        except OSError as error:
+            raise SimulationError(f"ngspice's shared library: {error}") from None
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.output = []
+        self.exited = None
+        self.counts = {}
+        self.titles = {}
+        self.circuit = None
+        self.callbacks = (_PRINT(self._print), _PRINT(self._status), _EXIT(self._exit))
+        if self.library.ngSpice_Init(*self.callbacks, None, None, None, None) != 0:
+            raise SimulationError("ngspice's library did not start")
+        Session.opened = True
+        self.commands("init", spiceinit().splitlines())
+
+    def _print(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.output.append(line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line)
+        return 0
+
+    def _status(self, text, ident, user):
+        return 0
+
+    def _exit(self, status, unload, leave, ident, user):
+        self.exited = status
+        return 0
+
+    def commands(self, name, lines, paused=False):
+        """Run control lines, append them and their output to name.log, and return the output."""
+        self.output = []
+        for line in lines:
+            self.output.append(f"-> {line}")
+            status = self.library.ngSpice_Command(line.encode())
+            if status != 0 or self.exited is not None:
+                self.output.append(f"error: '{line}' returned {status}")
+                break
+        text = "\n".join(self.output) + "\n"
+        with open(self.folder / f"{name}.log", "a") as log:
+            log.write(text)
+        problem = failure(text, paused)
+        if problem:
+            raise SimulationError(f"{name}: {problem}")
+        return text
+
+    def load(self, deck, name):
+        """Load a deck with no control section, which becomes the current circuit."""
+        if re.search(r"^\s*\.control\b", deck, re.M | re.I):
+            raise SimulationError(f"{name}: a deck loaded into a session has no control section")
+        if name in self.titles:
+            raise SimulationError(f"{name} is loaded already")
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.commands(name, [f"source {self.folder / f'{name}.sp'}"])
+        self.titles[name] = deck.splitlines()[0].strip()
+        self.circuit = name
+        self.counts[name] = {}
+
+    def select(self, name):
+        """Make a loaded circuit current, and check its title."""
+        if name == self.circuit:
+            return
+        if name not in self.titles:
+            raise SimulationError(f"{name} is not loaded")
+        # ngspice numbers its circuits from the last one loaded
+        names = list(self.titles)
+        number = len(names) - names.index(name)
+        text = self.commands(name, [f"setcirc {number}"])
+        if self.titles[name].lower() not in [line.strip().lower() for line in text.splitlines()]:
+            raise SimulationError(f"circuit {number} is not {name}")
+        self.circuit = name
+
+    def run(self, name, lines, paused=False):
+        """Run control lines on the current circuit and record their cost under name."""
+        start = own_cpu()
+        text = self.commands(name, list(lines) + [USAGE], paused)
+        counts = usage(text)
+        delta = usage_delta(self.counts[self.circuit], counts)
+        self.counts[self.circuit] = counts
+        record_counts(self.folder, name, own_cpu() - start, delta)
+        return text
+
+    def fork(self, name, lines, paused=False):
+        """Run control lines in a child that starts from this session's state, and wait for it."""
+        pid = os.fork()
+        if pid == 0:
+            status = 0
+            try:
+                self.run(name, lines, paused)
+            except (SimulationError, OSError) as error:
+                with open(self.folder / f"{name}.log", "a") as log:
+                    log.write(f"{error}\n")
+                status = 1
+            os._exit(status)
+        _, status, resources = os.wait4(pid, 0)
+        if os.waitstatus_to_exitcode(status) != 0:
+            raise SimulationError(f"{name}: the forked run failed, see {name}.log")
+        return (self.folder / f"{name}.log").read_text(errors="replace")

@@ -111,6 +111,17 @@ class Deck(unittest.TestCase):
         with self.assertRaises(ValueError):
             build(start="noise")
 
+    def test_control_section_or_none(self):
+        print("control section")
+        deck = build()
+        self.assertTrue(deck.endswith(".control\nset wr_singlescale\nset wr_vecnames\nop\n.endc\n.end\n"))
+        arguments = dict(title="test", feed="bias", band=0, vint=0.6, vprop=0.6, driver="buffer", enable=1.2,
+                         start="ic", wires={}, vprop_meter=None, aux=False)
+        bare = oscillator.deck(1.2, None, **arguments)
+        self.assertNotIn(".control", bare)
+        self.assertEqual(bare, oscillator.deck(1.2, "op", **arguments).replace(
+            ".control\nset wr_singlescale\nset wr_vecnames\nop\n.endc\n", ""))
+
     def test_header_and_supply(self):
         print("header and supply")
         deck = build(header="/corner/header_125.spice", supply="{vdd}", aux=True)

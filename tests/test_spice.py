@@ -4,8 +4,11 @@ import os
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
-from nitka import spice
+import numpy as np
+
+from nitka import measure, spice
 
 BLOCK = """Transient iterations = 999
 Total elapsed time (seconds) = 41.2
@@ -70,6 +73,80 @@ class Record(unittest.TestCase):
         self.assertEqual(lines[0] + "\n", spice.RECORD_HEADER)
         self.assertEqual(lines[1], "settle/settle,12.35,40.50,1500,20,4400")
         self.assertEqual(lines[2], "levels,0.50,,,,")
+
+
+class Failure(unittest.TestCase):
+    def test_errors(self):
+        print("lines that void a run")
+        self.assertIsNone(spice.failure("Circuit: * t\nNo. of Data Rows : 80\n"))
+        self.assertEqual(spice.failure("ok\nError: no such vector a\n"), "Error: no such vector a")
+        self.assertIsNotNone(spice.failure("doAnalyses: TRAN:  Timestep too small\n"))
+        self.assertIsNotNone(spice.failure("Warning: source stepping failed!\n"))
+
+    def test_pause(self):
+        print("a pause that the run asked for")
+        paused = "1 : condition met: stop  when time > 5e-09\ntran simulation interrupted\n"
+        self.assertIsNone(spice.failure(paused, paused=True))
+        self.assertIsNotNone(spice.failure(paused))
+        self.assertIsNotNone(spice.failure("tran simulation interrupted\n", paused=True))
+
+
+class UsageDelta(unittest.TestCase):
+    def test_counts_between_blocks(self):
+        print("cost of the runs between two rusage blocks")
+        before = spice.usage(BLOCK)
+        after = spice.usage(BLOCK.replace("= 4400", "= 6400").replace("= 1500", "= 2100")
+                            .replace("= 40.5", "= 61.0"))
+        delta = spice.usage_delta(before, after)
+        self.assertEqual((delta["iterations"], delta["points"], delta["rejected"]), (2000, 600, 0))
+        self.assertAlmostEqual(delta["analysis_s"], 20.5)
+        self.assertEqual(spice.usage_delta({}, before)["points"], 1500)
+
+    def test_counts_that_go_down_fail(self):
+        before = spice.usage(BLOCK)
+        with self.assertRaises(spice.SimulationError):
+            spice.usage_delta(before, spice.usage(BLOCK.replace("= 1500", "= 1400")))
+
+
+RC = """* rc charged through 1 kohm
+V1 in 0 PWL(0 0 1e-9 1 1 1)
+R1 in out 1k
+C1 out 0 1n
+.end
+"""
+
+
+class Session(unittest.TestCase):
+    def test_paused_run_carried_on_in_children(self):
+        print("a paused run carried on twice from one state")
+        with tempfile.TemporaryDirectory() as top:
+            with mock.patch.dict(os.environ, {"SIGNOFF_DIR": top}):
+                folder = Path(top)
+                session = spice.Session(folder)
+                session.commands("init", ["set wr_singlescale", "set wr_vecnames"])
+                with self.assertRaises(spice.SimulationError):
+                    session.load("* with control\nR1 a 0 1\n.control\nop\n.endc\n.end\n", "control")
+                session.load(RC, "rc")
+                session.run("charge", ["save v(out)", "stop when time > 1e-6", "tran 10n 3u 0 10n"], paused=True)
+                ends = {}
+                for name, source in (("held", "0 0 1e-9 1 1 1"), ("dropped", "0 0 1e-9 1 2e-6 1 2.001e-6 0")):
+                    session.fork(name, ["delete all", f"alter @v1[pwl] = [ {source} ]", "resume",
+                                        f"wrdata {folder / name}.txt v(out)"])
+                    time, wave = measure.read_wrdata(folder / f"{name}.txt")
+                    self.assertAlmostEqual(time[-1], 3e-6, delta=1e-12)
+                    self.assertAlmostEqual(float(np.interp(1e-6, time, wave["v(out)"])), 1 - np.exp(-1), delta=2e-3)
+                    ends[name] = wave["v(out)"][-1]
+                with self.assertRaises(spice.SimulationError):
+                    session.fork("broken", ["alter @vnone[pwl] = [ 0 0 1 0 ]", "resume"])
+                rows = (folder / spice.RECORD).read_text().splitlines()
+
+        # held charges on, dropped discharges from 2 us
+        self.assertAlmostEqual(ends["held"], 1 - np.exp(-3), delta=2e-3)
+        self.assertAlmostEqual(ends["dropped"], (1 - np.exp(-2)) * np.exp(-1), delta=2e-3)
+        points = {row.split(",")[0]: int(row.split(",")[3]) for row in rows[1:]}
+        self.assertGreater(points["charge"], 90)
+        self.assertLess(points["held"], 2 * points["charge"] + 20)
+        self.assertGreater(points["held"], points["charge"])
 
 
 if __name__ == "__main__":

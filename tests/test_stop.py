@@ -1,9 +1,12 @@
 """Measurements of the stop bench"""
 
 import importlib.util
+import os
 import sys
+import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
@@ -81,6 +84,39 @@ class StopPulses(unittest.TestCase):
             stop.stop_pulses(time, spine, VDD, 5.1e-9)
         with self.assertRaises(MeasureError):
             stop.stop_pulses(time[:1], spine[:1], VDD, 5.1e-9)
+
+
+class Stops(unittest.TestCase):
+    def test_enable_levels(self):
+        print("enable edges of the stop bench")
+        self.assertEqual(stop.pwl(1.2, 1e-9), "0 0 1.0000e-09 0 1.0500e-09 1.2")
+        self.assertEqual(stop.pwl(1.2, 20e-9, 27.13e-9),
+                         "0 0 2.0000e-08 0 2.0050e-08 1.2 2.7130e-08 1.2 2.7180e-08 0")
+
+    def test_shared_deck_holds_both_enables_high(self):
+        with tempfile.TemporaryDirectory() as folder:
+            paths = {name: str(Path(folder) / f"{name.lower()}.spice")
+                     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+            for path in paths.values():
+                Path(path).write_text("* stand-in\n")
+            with mock.patch.dict(os.environ, paths):
+                deck = stop.deck(1.2)
+        self.assertNotIn(".control", deck)
+        self.assertIn("Vvco_en vco_drive 0 PWL(0 0 1.0000e-09 0 1.0500e-09 1.2)\n", deck)
+        self.assertIn("Vout_en out_drive 0 PWL(0 0 2.0000e-08 0 2.0050e-08 1.2)\n", deck)
+
+    def test_each_stop_carries_the_paused_run_on(self):
+        lines = stop.stop_lines(1.2, 27.13e-9, "/runs/stop", "stop_1")
+        self.assertEqual(lines[0], "delete all")
+        self.assertIn("alter @vvco_en[pwl] = [ 0 0 1.0000e-09 0 1.0500e-09 1.2 2.7130e-08 1.2 2.7180e-08 0 ]", lines)
+        self.assertIn("alter @vout_en[pwl] = [ 0 0 2.0000e-08 0 2.0050e-08 1.2 2.7130e-08 1.2 2.7180e-08 0 ]", lines)
+        self.assertIn("stop when time > 3.1130e-08", lines)
+        self.assertLess(lines.index("stop when time > 3.1130e-08"), lines.index("resume"))
+        self.assertEqual(lines[-1], "wrdata /runs/stop/stop_1.txt v(spine) v(vco_en) v(out_en)")
+
+    def test_shared_run_ends_before_every_stop(self):
+        self.assertLess(stop.STOP - stop.SHARED_MARGIN, stop.STOP + min(stop.OFFSETS))
+        self.assertGreater(stop.SHARED_MARGIN, 0)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,11 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from nitka import spice  # noqa: E402
+
 FLOW = ROOT / "build" / "flow"
+DONE = FLOW / "ctrl.done"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "ctrl"
 VARIANT = "base"
@@ -31,6 +35,7 @@ DRC_DETAIL = re.compile(r"(srcs|comment|bbox|layer)\b.*")
 ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 AREA = re.compile(rf"Design area ({NUMBER}) um\^2 ({NUMBER})% utilization\.")
+STEP_CPU = re.compile(rf"CPU time: user ({NUMBER}) sys ({NUMBER}) ")
 
 # Each corner's session loads that corner's Liberty alone, with the SPEF that the flow's last step
 # extracted from the routed layout, and the flow's final constraints, which carry its derate. The
@@ -253,6 +258,49 @@ def combine(timing, drc, route_log, area):
     return figures
 
 
+def parse_step_cpu(text):
+    """CPU seconds of one step of the flow, from the time line that the kit's flow ends each log with."""
+    found = [STEP_CPU.search(line) for line in text.splitlines() if "CPU time:" in line]
+    if len(found) != 1:
+        raise ReportError(f"{len(found)} CPU time lines where one was expected")
+    if found[0] is None:
+        raise ReportError("unread CPU time line")
+    return float(found[0][1]) + float(found[0][2])
+
+
+def step_cpu(logs):
+    """CPU seconds of every step of the flow, by the name of its log, in the order of the steps."""
+    paths = sorted(Path(logs).glob("*.log"))
+    if not paths:
+        raise ReportError(f"no step logs in {logs}")
+    steps = {}
+    for path in paths:
+        try:
+            steps[path.stem] = parse_step_cpu(read_text(path))
+        except ReportError as error:
+            raise ReportError(f"{path.name}: {error}") from None
+    return steps
+
+
+def bench_cpu(own, steps, built):
+    """The bench's CPU seconds with the flow's counted once: within its own where this run built the
+    flow, or else from the flow's step logs."""
+    return own if built else own + sum(steps.values())
+
+
+def make_flow():
+    """Build the flow through the project's make rule; True where this run built it rather than found it
+    up to date."""
+    before = DONE.stat().st_mtime_ns if DONE.is_file() else None
+    print("making the flow", flush=True)
+    result = subprocess.run(["make", "--no-print-directory", "flow"], cwd=ROOT)
+    if result.returncode != 0:
+        raise ReportError(f"make flow stopped with {result.returncode}")
+    if not DONE.is_file():
+        raise ReportError(f"make flow left no {DONE}")
+    return before is None or DONE.stat().st_mtime_ns != before
+
+
 def flow_folders(flow):
     tail = Path(PLATFORM) / DESIGN / VARIANT
     return flow / "results" / tail, flow / "reports" / tail, flow / "logs" / tail
@@ -308,21 +356,39 @@ def measure(flow, folder):
     return combine(timing, drc, route_log, area)
 
 
+def report_steps(flow):
+    """The flow's CPU by step, printed as the steps' logs give it."""
+    steps = step_cpu(flow_folders(flow)[2])
+    print("flow CPU by step:", flush=True)
+    for name, seconds in steps.items():
+        print(f"  {name:28s} {seconds:7.1f} s")
+    print(f"  {'all':28s} {sum(steps.values()):7.1f} s", flush=True)
+    return steps
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--flow-dir", type=Path, default=FLOW, help="WORK_HOME of the finished flow")
+    parser.add_argument("--flow-dir", type=Path,
+                        help="WORK_HOME of a finished flow to read, in place of making build/flow")
     arguments = parser.parse_args()
 
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
         folder = Path(tempfile.mkdtemp(prefix="nitka-flow-"))
-    print(f"reading the flow under {arguments.flow_dir}, working in {folder}", flush=True)
     try:
-        figures = measure(arguments.flow_dir.resolve(), folder)
+        built = arguments.flow_dir is None and make_flow()
+        flow = (arguments.flow_dir or FLOW).resolve()
+        print(f"reading the flow under {flow}, working in {folder}", flush=True)
+        figures = measure(flow, folder)
+        steps = report_steps(flow)
     except (ReportError, OSError) as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
+    if not built:
+        print("the flow was built before this run, so its CPU is taken from its step logs")
+    figures["flow_cpu_s"] = round(sum(steps.values()), 1)
+    figures["bench_cpu_s"] = round(bench_cpu(spice.cpu_seconds(), steps, built), 1)
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0

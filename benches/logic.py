@@ -13,6 +13,9 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from nitka import spice  # noqa: E402
+
 TESTS = ROOT / "tests" / "logic"
 SOURCES = [ROOT / "rtl" / "ctrl.sv"]
 SEED = 1
@@ -178,6 +181,7 @@ def main():
     results = run(simulator, folder, "test_ctrl", environment, options.case or None, progress=True)
     for line in summary(results):
         print(line)
+    print(f"bench_cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

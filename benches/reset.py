@@ -9,6 +9,9 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from nitka import spice  # noqa: E402
+
 SOURCES = ("tests/rtl/reset_tb.sv", "tests/rtl/plant.sv", "rtl/ctrl.sv")
 STATES = ("RESET", "BIAS", "START", "SEARCH", "GAIN", "CLOSE", "LOCKING", "LOCKED", "STANDBY", "WAKE", "FAIL")
 
@@ -140,6 +143,7 @@ def main():
     print(f"wrong_outputs = {figures['wrong_outputs']}")
     print(f"outputs_checked = {figures['outputs_checked']}")
     print(f"states_reset = {figures['states_reset']}")
+    print(f"bench_cpu_s = {spice.cpu_seconds():.1f}")
 
     if figures["missing"]:
         print(f"reset test failed: never reached or reset in {', '.join(figures['missing'])}", file=sys.stderr)

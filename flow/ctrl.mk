@@ -34,5 +34,15 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
+# One access point a pin, in both routers. With the default, pin access took about 90 CPU-s in each
+# step and every pass of the detailed router about 2.5 times as long.
+export PRE_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/pin_access.tcl
+export DETAILED_ROUTE_ARGS = -min_access_points 1 -verbose 1
+
+# Keep the ports off the left and right edges. The Metal1 rails run out to the core ring there, and
+# a Metal3 port placed beside one of their via stacks is a clash that the router clears only in its
+# slow passes over stubborn tiles.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # plain fillers only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -146,6 +146,55 @@ class Combine(unittest.TestCase):
             flow.combine({"slow": corner(1, 1, 5, 5, 0)}, 0, (0, 0), 1.0)
 
 
+class StepCpu(unittest.TestCase):
+    LINE = "Elapsed time: 0:10.66[h:]min:sec. CPU time: user {user} sys {system} (99%). Peak memory: 61952KB.\n"
+
+    def log(self, user, system):
+        return "[INFO GRT-0018] Total wirelength: 144079 um\n" + self.LINE.format(user=user, system=system)
+
+    def test_known_answer(self):
+        self.assertAlmostEqual(flow.parse_step_cpu(self.log("723.38", "2.18")), 725.56)
+
+    def test_missing_line_fails(self):
+        with self.assertRaises(flow.ReportError):
+            flow.parse_step_cpu("[INFO GRT-0018] Total wirelength: 144079 um\n")
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(flow.ReportError):
+            flow.parse_step_cpu(self.log("72x.38", "2.18"))
+
+    def test_two_lines_fail(self):
+        with self.assertRaises(flow.ReportError):
+            flow.parse_step_cpu(self.log("1.0", "0.5") + self.log("2.0", "0.5"))
+
+    def test_folder_of_logs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "5_2_route.log").write_text(self.log("700.0", "25.5"))
+            Path(folder, "1_2_yosys.log").write_text(self.log("10.39", "0.22"))
+            Path(folder, "1_synth.json").write_text("{}")
+            steps = flow.step_cpu(folder)
+        self.assertEqual(list(steps), ["1_2_yosys", "5_2_route"])
+        self.assertAlmostEqual(steps["5_2_route"], 725.5)
+        self.assertAlmostEqual(sum(steps.values()), 736.11)
+
+    def test_step_without_its_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "1_2_yosys.log").write_text(self.log("10.39", "0.22"))
+            Path(folder, "5_2_route.tmp.log").write_text("[INFO DRT-0195] Start 0th optimization iteration.\n")
+            with self.assertRaises(flow.ReportError):
+                flow.step_cpu(folder)
+
+    def test_empty_folder_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(flow.ReportError):
+                flow.step_cpu(folder)
+
+    def test_flow_counted_once(self):
+        steps = {"1_2_yosys": 10.0, "5_2_route": 100.0}
+        self.assertAlmostEqual(flow.bench_cpu(130.0, steps, built=True), 130.0)
+        self.assertAlmostEqual(flow.bench_cpu(20.0, steps, built=False), 130.0)
+
+
 class Bench(unittest.TestCase):
     def test_missing_flow_exits_non_zero(self):
         with tempfile.TemporaryDirectory() as folder:

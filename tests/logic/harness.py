@@ -54,6 +54,10 @@ class Loop:
         self.waiters = []
         self.task = None
 
+        # look the handles up once, since the loop reads and drives them every cycle
+        self.outputs = [(name, getattr(dut, name)) for name in CONTROLS + STATUS]
+        self.inputs = {name: getattr(dut, name) for name in ("clk100", "fb100")}
+
     def start(self):
         dut = self.dut
         dut.clk100.value = 0
@@ -68,10 +72,10 @@ class Loop:
         self.task = cocotb.start_soon(self._drive())
 
     def read(self):
-        dut = self.dut
-        values = {name: int(getattr(dut, name).value) for name in CONTROLS + STATUS}
+        values = {name: int(handle.value) for name, handle in self.outputs}
+        previous = self.values
         for name, value in values.items():
-            if self.values.get(name) != value:
+            if previous.get(name) != value:
                 self.history.append((self.cycle, name, value))
         self.values = values
         return values
@@ -96,7 +100,7 @@ class Loop:
                 if when > now:
                     await Timer(when - now, unit="ps")
                     now = when
-                getattr(self.dut, name).value = level
+                self.inputs[name].value = level
                 if name == "clk100" and level:
                     self.cycle += 1
             await Timer(end_ps - now, unit="ps")

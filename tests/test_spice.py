@@ -1,6 +1,8 @@
 """Cost record of the ngspice runs"""
 
 import os
+import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -74,3 +76,17 @@ class Record(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CpuSeconds(unittest.TestCase):
+    def test_waited_child_counts(self):
+        print("CPU of a waited child within the bench's")
+        script = ("import os\nx = 0\nfor i in range(6000000):\n    x += i\n"
+                  "t = os.times()\nprint(t.user + t.system)\n")
+        before = spice.cpu_seconds()
+        child = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True)
+        spent = spice.cpu_seconds() - before
+        own = float(child.stdout)
+        self.assertGreater(own, 0.2)
+        self.assertGreater(spent, own - 0.02)
+        self.assertLess(spent, 1.5 * own + 0.1)

@@ -34,11 +34,19 @@ OPEN_START = 4e-9
 PULL_WINDOW = (0.2e-9, 0.7e-9)
 
 # runs
-SETTLE_CYCLES = 300
-SETTLE_STEP_MAX = 200e-12
+SETTLE_TIME_CONSTANTS = 5
+SETTLE_LEAST = 300
+# Between the edges nothing switches for about 3 ns a cycle, so the settling run's step may grow to 1 ns
+# there. Its compared edges then moved by no more than the run's own scatter against steps of 200 ps.
+SETTLE_STEP_MAX = 1e-9
 TRANSISTOR_CYCLES = 20
 LAST = 10
 DRIFT_CYCLES = 20
+# The settling run's errors scatter by 0.5 to 1 ps from cycle to cycle, which gives the drift of its last
+# 20 cycles a standard deviation of 0.37 to 0.74 ps. The three corners drifted by 0.59, 0.12 and -0.25 ps
+# in 300 cycles, so a drift beyond 1.5 ps, twice the deviation at the largest scatter, is taken as a run
+# that has not settled.
+DRIFT_LIMIT = 1.5e-12
 TAIL_START = 100
 # KLU has dropped the .ic of vint without a warning (at 0.85 V in the settling sweep), so a run that does
 # not start where its deck set vint fails.
@@ -104,6 +112,23 @@ def drift(errors, count=DRIFT_CYCLES):
         raise measure.MeasureError(f"need {count} finite errors for the drift, got {len(errors)}")
     slope = np.polyfit(np.arange(count), errors[-count:], 1)[0]
     return float(slope * (count - 1))
+
+
+def end_error(errors, limit=DRIFT_LIMIT):
+    """Worst error of the last LAST cycles, from a run whose last DRIFT_CYCLES drift by no more than limit."""
+    change = drift(errors)
+    if abs(change) > limit:
+        raise measure.MeasureError(f"the last {DRIFT_CYCLES} cycles drift by {change * 1e12:+.2f} ps, more than "
+                                   f"the {limit * 1e12:.1f} ps of a settled run")
+    return measure.worst(np.asarray(errors)[-LAST:])
+
+
+def settle_length(tau):
+    """Reference cycles that hold SETTLE_TIME_CONSTANTS of the loop's slowest time constant tau, and never
+    fewer than SETTLE_LEAST."""
+    if not (math.isfinite(tau) and tau > 0):
+        raise measure.MeasureError(f"no time constant to size the settling run by ({tau:g} s)")
+    return max(SETTLE_LEAST, math.ceil(round(SETTLE_TIME_CONSTANTS * tau / T_REF, 6)))
 
 
 def tail_fit(times, values, shortest=10e-9, longest=10e-6):
@@ -283,6 +308,7 @@ def settle_deck(vdd, vint, vcm, ref_edges, release, stop, oscillator, pumps=True
     return f"""* settling run with a behavioural oscillator and divider
 {spice.includes()}.include sg13g2_stdcell.spice
 .include models/oscdiv.sp
+.include models/div2_load.sp
 Vdd vdd 0 {vdd}
 Vref ref_source 0 PWL({ref_pwl(ref_edges, stop, vdd)})
 Rref ref_source ref 100
@@ -311,9 +337,10 @@ Xw_vprop vprop 0 cparasitic c=20f
 Xw_vint vint 0 cparasitic c=20f
 
 * clocks for the logic, as loads of fb and ref
-Xrun div_hold div_run vdd 0 sg13g2_inv_1
-Xfb100 fb div_hold fb100 vdd 0 div2
-Xclk100 ref rst clk100 vdd 0 div2
+* Nothing here reads fb100 or clk100, so each DIV2 is left as the clock input stage of its flop, which
+* loads fb and ref as the whole DIV2 does.
+Xfb100 fb vdd 0 div2_load
+Xclk100 ref vdd 0 div2_load
 
 {controls(vdd, release, pumps)}
 .ic v(vint)={vint} v(vprop)={vcm}
@@ -427,15 +454,27 @@ def errors_of(time, wave, vdd, first):
     return measure.phase_errors(time, wave["v(ref)"], wave["v(fb)"], vdd / 2, start=first - T_REF / 4)
 
 
-def settle_run(folder, vdd, vint, vcm, oscillator):
-    """Open run for the fb phase, then the closed deck, started beside the transistor run."""
+def model_time_constant(params, band):
+    """Slow time constant of the model's step response at the settling run's step, fitted over
+    SETTLE_LEAST cycles as the run's own tail is."""
+    response = model.step_response(params, N, band, ICP_CODE, step_s=STEP, cycles=SETTLE_LEAST)
+    times = np.arange(SETTLE_LEAST) * T_REF
+    try:
+        return tail_fit(times[TAIL_START:], response[TAIL_START:])[0]
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"the model's slow time constant: {error}") from None
+
+
+def settle_run(folder, vdd, vint, vcm, oscillator, cycles):
+    """Open run for the fb phase, then the closed deck of cycles reference cycles, started beside the
+    transistor run."""
     nominal, release, enabled = timing()
     stop = enabled + T_REF + 1.5e-9
     spice.run_any_solver(settle_deck(vdd, vint, vcm, nominal, release, stop, oscillator, pumps=False), folder, "settle_open")
     time, wave = measure.read_wrdata(folder / "settle.txt")
-    compared = compared_edges(time, wave["v(fb)"], vdd, enabled + 1e-9, SETTLE_CYCLES)
+    compared = compared_edges(time, wave["v(fb)"], vdd, enabled + 1e-9, cycles)
     stop = compared[-1] + T_REF / 2
-    print(f"settling run: {SETTLE_CYCLES} reference cycles, ref {STEP * 1e12:.0f} ps ahead", flush=True)
+    print(f"settling run: {cycles} reference cycles, ref {STEP * 1e12:.0f} ps ahead", flush=True)
     run = Run(settle_deck(vdd, vint, vcm, nominal + compared, release, stop, oscillator), folder, "settle")
     run.start()
     return run, compared[0]
@@ -490,11 +529,11 @@ def check_start(vint, start, tolerance=START_TOLERANCE):
     return float(vint[0])
 
 
-def settle_figures(folder, vdd, vint, first, log):
+def settle_figures(folder, vdd, vint, first, log, cycles):
     time, wave = measure.read_wrdata(folder / "settle" / "settle.txt")
     check_start(wave["v(vint)"], vint)
     edges, errors = errors_of(time, wave, vdd, first)
-    if len(errors) < SETTLE_CYCLES - 1:
+    if len(errors) < cycles - 1:
         raise measure.MeasureError(f"only {len(errors)} compared edges in the settling run")
     try:
         tau, final, _ = tail_fit(edges[TAIL_START:], errors[TAIL_START:])
@@ -506,16 +545,21 @@ def settle_figures(folder, vdd, vint, first, log):
         for index, (edge, error) in enumerate(zip(edges, errors)):
             table.write(f"{index},{edge * 1e9:.4f},{error * 1e12:.3f},"
                         f"{np.interp(edge, time, wave['v(vprop)']):.5f},{np.interp(edge, time, wave['v(vint)']):.5f}\n")
-    figures = {"start_error_ps": abs(errors[0]) * 1e12, "end_error_ps": measure.worst(errors[-LAST:]) * 1e12,
-               "drift_ps": drift(errors) * 1e12, "settle_cycles": len(errors),
-               "settle_newton_iterations": iterations(log), "settle_cpu_s": analysis_seconds(log)}
+    figures = {"start_error_ps": abs(errors[0]) * 1e12, "drift_ps": drift(errors) * 1e12,
+               "settle_cycles": len(errors), "settle_newton_iterations": iterations(log),
+               "settle_cpu_s": analysis_seconds(log)}
+    # A run still drifting leaves end_error_ps unprinted, so that the lock rows fail on it alone.
+    try:
+        figures["end_error_ps"] = end_error(errors) * 1e12
+    except measure.MeasureError as error:
+        print(f"end_error_ps not measured: {error}", flush=True)
     if tau is not None:
         figures.update({"tail_tau_ns": tau * 1e9, "tail_final_ps": final * 1e12})
     try:
         figures["settle_halving_ns"] = halving_time(edges, errors) * 1e9
     except measure.MeasureError as error:
         print(f"no halving time in the settling run: {error}", flush=True)
-    return figures, errors
+    return figures
 
 
 def transistor_figures(folder, vdd, vcm, first, log):
@@ -578,22 +622,30 @@ def main():
     print(f"preset: band {band}, vint {trimmed:.4f} V, the whole deck {deck_offset / 1e6:+.2f} MHz from the "
           f"oscillator alone, Kvi {kvi / 1e6:.1f} MHz/V, Kvp {kvp / 1e6:.1f} MHz/V", flush=True)
 
-    # run the settling deck beside the transistor deck
-    settle, settle_first = settle_run(folder / "settle", vdd, trimmed, levels.vcm, oscillator)
+    # start the transistor run first, since it takes longest
     transistor = transistor_run(folder / "transistor", vdd, band, trimmed, levels.vcm, vprop, compared)
 
-    # measure the blocks for the loop model while both run
+    # measure the blocks for the loop model while it runs
     params, missing = None, None
     try:
         params = model_parameters(folder / "model", corner, vdd, temp)
         (folder / "model" / "params.json").write_text(json.dumps(params, indent=1))
+        model_tau = model_time_constant(params, band)
     except measure.MeasureError as error:
         missing = error
-        print(f"loop model not run: {error}", flush=True)
+        print(f"settling run not run: {error}", flush=True)
 
-    settle_log = settle.result()
-    print("settling run done", flush=True)
-    figures, settle_errors = settle_figures(folder, vdd, trimmed, settle_first, settle_log)
+    # size the settling run from the model's slow time constant and run it beside the transistor run
+    figures = {}
+    if missing is None:
+        cycles = settle_length(model_tau)
+        figures["model_tau_ns"] = model_tau * 1e9
+        print(f"the model's slow time constant is {model_tau * 1e9:.0f} ns, so the settling run lasts "
+              f"{cycles} reference cycles", flush=True)
+        settle, settle_first = settle_run(folder / "settle", vdd, trimmed, levels.vcm, oscillator, cycles)
+        settle_log = settle.result()
+        print("settling run done", flush=True)
+        figures.update(settle_figures(folder, vdd, trimmed, settle_first, settle_log, cycles))
     transistor_log = transistor.result()
     print("transistor run done", flush=True)
     more, errors, rows = transistor_figures(folder, vdd, levels.vcm, compared[0], transistor_log)
@@ -604,11 +656,6 @@ def main():
     if params is not None:
         modelled = model.step_response(params, N, band, ICP_CODE, step_s=errors[0], cycles=len(errors))
         figures["agreement_pct"] = agreement(errors, modelled) * 100
-        response = model.step_response(params, N, band, ICP_CODE, step_s=settle_errors[0],
-                                       cycles=SETTLE_CYCLES)
-        times = np.arange(SETTLE_CYCLES) * T_REF
-        model_tau = tail_fit(times[TAIL_START:], response[TAIL_START:])[0]
-        figures["model_tau_ns"] = model_tau * 1e9
         if "tail_tau_ns" in figures:
             figures["tau_gap_pct"] = abs(figures["tail_tau_ns"] / figures["model_tau_ns"] - 1) * 100
     write_transistor_table(folder, rows, modelled)
@@ -618,12 +665,13 @@ def main():
                     "bench_cpu_s": spice.cpu_seconds()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if missing is not None:
+        lost = "the settling run" if params is not None else "the settling run and agreement_pct"
+        raise measure.MeasureError(f"{lost} not measured: {missing}")
     # A settling run whose tail holds no time constant leaves tau_gap_pct unprinted, so that its row
     # fails while the lock rows keep the run's other figures.
     if "tail_tau_ns" not in figures:
         print("tau_gap_pct not measured: the settling run's tail gave no slow time constant that it holds", flush=True)
-    if missing is not None:
-        raise measure.MeasureError(f"agreement and model_tau_ns not measured: {missing}")
 
 
 if __name__ == "__main__":

@@ -123,6 +123,92 @@ class Drift(unittest.TestCase):
             loop.drift(errors)
 
 
+class EndError(unittest.TestCase):
+    def settled(self, last):
+        """A decay to 2 ps with a ripple of 0.5 ps, ending in last."""
+        head = 2e-12 + 50e-12 * np.exp(-np.arange(290) / 60) + 0.5e-12 * (-1) ** np.arange(290)
+        return np.concatenate((head, last))
+
+    def ramp(self, change):
+        """A flat run whose last 20 cycles rise by change."""
+        return np.concatenate((np.full(280, 2e-12), 2e-12 + change * np.arange(20) / 19))
+
+    def test_settled_run_reads_its_worst_last_cycle(self):
+        print("end error of a settled run")
+        last = 1e-12 * np.array([2.1, 1.6, 2.4, 2.2, -2.6, 2.5, 1.8, 2.0, 1.7, 2.3])
+        self.assertAlmostEqual(loop.end_error(self.settled(last)) * 1e12, 2.6, places=9)
+        self.assertAlmostEqual(loop.end_error(self.settled(last[::-1])) * 1e12, 2.6, places=9)
+        self.assertAlmostEqual(loop.end_error(-self.settled(last)) * 1e12, 2.6, places=9)
+
+    def test_drift_bound_both_ways(self):
+        print("drift bound of the settling run")
+        # the worst of the last 10 is the last point of a rise, or the first of a fall
+        for change, worst in ((1.0, 3.0), (-1.0, 2 - 10 / 19), (1.45, 3.45), (-1.45, 2 - 14.5 / 19)):
+            self.assertAlmostEqual(loop.end_error(self.ramp(change * 1e-12)) * 1e12, worst, places=9)
+        for change in (2.0e-12, -2.0e-12, 1.55e-12, -1.55e-12, 9e-12):
+            with self.assertRaises(MeasureError):
+                loop.end_error(self.ramp(change))
+
+    def test_bound_is_the_argument(self):
+        self.assertAlmostEqual(loop.end_error(self.ramp(2.5e-12), limit=3e-12), 4.5e-12, places=15)
+        with self.assertRaises(MeasureError):
+            loop.end_error(self.ramp(0.5e-12), limit=0.4e-12)
+
+    def test_short_or_garbled_fails(self):
+        with self.assertRaises(MeasureError):
+            loop.end_error(np.full(19, 2e-12))
+        errors = self.ramp(0.0)
+        errors[-2] = np.nan
+        with self.assertRaises(MeasureError):
+            loop.end_error(errors)
+
+
+class SettleLength(unittest.TestCase):
+    def test_five_time_constants(self):
+        print("settling run sized from the slowest time constant")
+        self.assertEqual(loop.settle_length(392e-9), 392)
+        self.assertEqual(loop.settle_length(362.4e-9), 363)
+        self.assertEqual(loop.settle_length(800e-9), 800)
+
+    def test_never_fewer_than_300(self):
+        self.assertEqual(loop.settle_length(227e-9), 300)
+        self.assertEqual(loop.settle_length(10e-9), 300)
+
+    def test_no_time_constant_fails(self):
+        for tau in (0.0, -392e-9, math.nan, math.inf):
+            with self.assertRaises(MeasureError):
+                loop.settle_length(tau)
+
+
+class ModelTimeConstant(unittest.TestCase):
+    @staticmethod
+    def slowest_pole(params, band, n=25, icp=loop.ICP_CODE):
+        """Time constant of the largest root of 1 + G(z), with G(z) as nitka.model samples the loop."""
+        period = 1 / params["fref_hz"]
+        decay = math.exp(-period / (params["rp_ohm"] * params["cp_f"]))
+        ip, ii = loop.model.pump_gains(params, icp)
+        proportional = loop.model.kvp(params, band) * params["rp_ohm"] * (1 - decay) * ip * period / n
+        vint = loop.model.lock_vint(params, band, n)
+        integral = loop.model.kvi(params, band, vint) * period * ii / params["ci_f"] * period / n
+        cubic = np.polymul([1, -decay], [1, -2, 1])
+        cubic = cubic + proportional * np.array([0, 1, -1, 0]) + integral * np.array([0, 1, -decay, 0])
+        return -period / math.log(max(abs(np.roots(cubic))))
+
+    def test_slowest_pole_of_each_corner(self):
+        print("the model's slow time constant against its slowest pole")
+        for corner, band in (("tt", 18), ("slow", 19), ("fast", 15)):
+            params = loop.model.load_params(ROOT / "tests" / "cases" / f"params_{corner}.json")
+            tau = loop.model_time_constant(params, band)
+            print(f"  {corner}: {tau * 1e9:.1f} ns")
+            self.assertAlmostEqual(tau / self.slowest_pole(params, band), 1, delta=0.01)
+
+    def test_unmeasured_tail_fails(self):
+        params = loop.model.load_params(ROOT / "tests" / "cases" / "params_tt.json")
+        params = dict(params, ii_gain_a=params["ii_gain_a"] / 100)
+        with self.assertRaises(MeasureError):
+            loop.model_time_constant(params, 18)
+
+
 class TailFit(unittest.TestCase):
     def test_known_time_constant(self):
         print("tail fit of a 300 ns decay")

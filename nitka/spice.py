@@ -105,8 +105,10 @@ def run(deck, folder, name):
     path = folder / f"{name}.log"
 
     # wait4 gives this ngspice's own CPU time, which threads running beside it don't share
+    # Line-buffer ngspice's output, because its notes go out unbuffered on stderr and otherwise land in
+    # the middle of a printed value (ii_dn_8 of the pump currents at fast).
     with open(path, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT)
         _, status, resources = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

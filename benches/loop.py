@@ -37,15 +37,18 @@ PULL_WINDOW = (0.2e-9, 0.7e-9)
 SETTLE_TIME_CONSTANTS = 5
 SETTLE_LEAST = 300
 # Between the edges nothing switches for about 3 ns a cycle, so the settling run's step may grow to 1 ns
-# there. Its compared edges then moved by no more than the run's own scatter against steps of 200 ps.
+# there. The run then takes the same steps every cycle, and the scatter that the step pattern put on the
+# errors (0.34 ps a cycle at tt with 200 ps steps) falls below 0.02 ps, apart from an isolated step of 1 to
+# 2 ps every 30 cycles or so.
 SETTLE_STEP_MAX = 1e-9
 TRANSISTOR_CYCLES = 20
 LAST = 10
 DRIFT_CYCLES = 20
-# The settling run's errors scatter by 0.5 to 1 ps from cycle to cycle, which gives the drift of its last
-# 20 cycles a standard deviation of 0.37 to 0.74 ps. The three corners drifted by 0.59, 0.12 and -0.25 ps
-# in 300 cycles, so a drift beyond 1.5 ps, twice the deviation at the largest scatter, is taken as a run
-# that has not settled.
+# With 200 ps steps the errors scattered by 0.34 to 0.65 ps a cycle, a standard deviation of up to 0.48 ps
+# in the drift of the last 20 cycles, and the corners drifted by 0.59, 0.12 and -0.25 ps. With 1 ns steps
+# they drifted by 0.00, -0.24 and 0.00 ps, but one isolated 2 ps step can still move the drift by 0.54 ps.
+# A drift beyond 1.5 ps, three deviations of the old scatter, means a slow mode of about 7 ps still to go
+# at tt, so the run has not settled.
 DRIFT_LIMIT = 1.5e-12
 TAIL_START = 100
 # KLU has dropped the .ic of vint without a warning (at 0.85 V in the settling sweep), so a run that does

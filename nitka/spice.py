@@ -113,15 +113,17 @@ def run(deck, folder, name):
     (folder / f"{name}.sp").write_text(with_usage(deck))
     path = folder / f"{name}.log"
 
-    # wait4 gives this ngspice's own CPU time, which threads running beside it don't share
-    # Line-buffer ngspice's output, because its notes go out unbuffered on stderr and otherwise land in
-    # the middle of a printed value (ii_dn_8 of the pump currents at fast).
-    with open(path, "w") as output:
-        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT)
+    # wait4 gives this ngspice's own CPU time, which threads running beside it don't share. Its output and
+    # its notes go to files of their own, because the notes go out unbuffered on stderr and would
+    # otherwise land in the middle of a printed value (ii_dn_8 of the pump currents at fast).
+    errors = folder / f"{name}.err"
+    with open(path, "w") as output, open(errors, "w") as notes:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=notes)
         _, status, resources = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    log = path.read_text(errors="replace")
+    log = path.read_text(errors="replace") + errors.read_text(errors="replace")
+    path.write_text(log)
+    errors.unlink()
     record(folder, name, resources.ru_utime + resources.ru_stime, log)
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {process.returncode}")

@@ -40,6 +40,9 @@ TRANSISTOR_CYCLES = 20
 LAST = 10
 DRIFT_CYCLES = 20
 TAIL_START = 100
+# The bias ladder's taps touch nothing but rppd terminals, which leave KLU no diagonal element to pin
+# a .nodeset with.
+LADDER = re.compile(r"\.xbias\.tap\d+$")
 # KLU has dropped the .ic of vint without a warning (at 0.85 V in the settling sweep), so a run that does
 # not start where its deck set vint fails.
 START_TOLERANCE = 5e-3
@@ -249,12 +252,26 @@ wrdata {data} {' '.join(vectors)}
 """
 
 
+START_CONTROL = f""".control
+run
+wrnodev {spice.START}
+.endc
+.end
+"""
+
+
 TRANSISTOR_VECTORS = ["v(ref)", "v(fb)", "v(vint)", "v(vprop)", "i(vdd)", "v(xtop.xosc.outp)",
                       "v(xtop.xosc.outn)"]
 
 
-def transistor_deck(vdd, band, vint, vcm, vprop, ref_edges, release, stop, pumps=True):
-    """Every block on transistors; with pumps False only the divider is released."""
+def transistor_deck(vdd, band, vint, vcm, vprop, ref_edges, release, stop, pumps=True, start=None, record=False):
+    """Every block on transistors; with pumps False only the divider is released.
+
+    start holds .nodeset lines for the operating point, and record writes the node voltages at stop in
+    place of the waveforms.
+    """
+    control = START_CONTROL if record else control_block('loop.txt', TRANSISTOR_VECTORS)
+    start = f"{start}\n" if start else ""
     return f"""* closed loop on transistors
 {spice.includes()}{PARENTS}
 Vdd vdd 0 {vdd}
@@ -267,12 +284,12 @@ Xtop ref rst nsel b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 pre0 pre1 hold pump_en
 Vvco_en vco_en 0 {vdd}
 Vout_en out_en 0 {vdd}
 .ic v(vint)={vint} v(vprop)={vprop} v(xtop.xosc.outp)={KICK} v(xtop.xosc.outn)={-KICK}
-* Drop breakpoints within 0.1 ps of a time point. At slow, ngspice cut the step to 5e-24 s at a ref
+{start}* Drop breakpoints within 0.1 ps of a time point. At slow, ngspice cut the step to 5e-24 s at a ref
 * breakpoint and stopped.
 .options method=trap klu minbreak=1e-13
 .tran {STEP_MAX:.0e} {stop:.4e} 0 {STEP_MAX:.0e}
 .save {' '.join(TRANSISTOR_VECTORS)}
-{control_block('loop.txt', TRANSISTOR_VECTORS)}"""
+{control}"""
 
 
 SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(vint)", "v(vprop)"]
@@ -441,7 +458,20 @@ def settle_run(folder, vdd, vint, vcm, oscillator):
     return run, compared[0]
 
 
-def open_run(folder, vdd, band, vint, vcm):
+def start_run(folder, vdd, band, vint, vcm):
+    """The whole deck 4 ps into the open run, as .nodeset lines for the open and transistor runs.
+
+    From there their operating points take a few Newton iterations on KLU at every corner, where gmin
+    and source stepping took some 3600 at tt and KLU found none at fast, and both runs start with the
+    flops of this one.
+    """
+    nominal, release, _ = timing()
+    deck = transistor_deck(vdd, band, vint, vcm, vcm, nominal, release, STEP_MAX, pumps=False, record=True)
+    spice.run_any_solver(deck, folder, "start")
+    return spice.nodeset(Path(folder) / spice.START, deck, LADDER)
+
+
+def open_run(folder, vdd, band, vint, vcm, start=None):
     """Every block with the pumps off: the frequency at vprop = vcm, vprop's start, and the ref edges
     to compare once vint is moved to the lock point.
 
@@ -452,8 +482,8 @@ def open_run(folder, vdd, band, vint, vcm):
     nominal, release, enabled = timing()
     stop = enabled + T_REF + 1.5e-9
     print("running every block with the pumps off", flush=True)
-    log = spice.run_any_solver(transistor_deck(vdd, band, vint, vcm, vcm, nominal, release, stop, pumps=False),
-                               folder, "open")
+    log = spice.run_any_solver(transistor_deck(vdd, band, vint, vcm, vcm, nominal, release, stop, pumps=False,
+                                               start=start), folder, "open")
     time, wave = measure.read_wrdata(folder / "loop.txt")
     tank = wave["v(xtop.xosc.outp)"] - wave["v(xtop.xosc.outn)"]
     pull = measure.average(time, wave["v(vprop)"], *PULL_WINDOW) - vcm
@@ -469,11 +499,12 @@ def open_run(folder, vdd, band, vint, vcm):
     return frequency, offset, vcm - pull, compared
 
 
-def transistor_run(folder, vdd, band, vint, vcm, vprop, compared):
+def transistor_run(folder, vdd, band, vint, vcm, vprop, compared, start=None):
     nominal, release, _ = timing()
     stop = compared[-1] + T_REF / 2
     print(f"transistor run: {TRANSISTOR_CYCLES} reference cycles, ref {STEP * 1e12:.0f} ps ahead", flush=True)
-    run = Run(transistor_deck(vdd, band, vint, vcm, vprop, nominal + compared, release, stop), folder, "loop")
+    run = Run(transistor_deck(vdd, band, vint, vcm, vprop, nominal + compared, release, stop, start=start),
+              folder, "loop")
     run.start()
     return run
 
@@ -569,7 +600,8 @@ def main():
     vint, _ = solve_fit(fit, F_TARGET)
 
     # move the preset to the whole deck's lock point
-    frequency, offset, vprop, compared = open_run(folder / "transistor", vdd, band, vint, levels.vcm)
+    start = start_run(folder / "transistor", vdd, band, vint, levels.vcm)
+    frequency, offset, vprop, compared = open_run(folder / "transistor", vdd, band, vint, levels.vcm, start)
     alone = np.polyval(fit[1:], vint - fit[0])
     deck_offset = frequency - kvp * offset - alone
     trimmed, kvi, square = lock_point(folder / "preset", vdd, levels, band, fit, deck_offset)
@@ -580,7 +612,7 @@ def main():
 
     # run the settling deck beside the transistor deck
     settle, settle_first = settle_run(folder / "settle", vdd, trimmed, levels.vcm, oscillator)
-    transistor = transistor_run(folder / "transistor", vdd, band, trimmed, levels.vcm, vprop, compared)
+    transistor = transistor_run(folder / "transistor", vdd, band, trimmed, levels.vcm, vprop, compared, start)
 
     # measure the blocks for the loop model while both run
     params, missing = None, None

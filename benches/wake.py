@@ -281,7 +281,9 @@ Xtop ref rst nsel b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 pre0 pre1 hold pump_en
 + vco_en div_run out_en bias_en vint vprop fb clk100 fb100 spine vdd 0 nitka
 {ctrl_block(vdd, start)}
 {oscillator}
-.options method=trap klu minbreak=1e-13
+* Go straight to source stepping for the operating point. Gmin stepping fails here after 2400 to 3400
+* iterations, and source stepping then finds the same point in under 350.
+.options method=trap klu minbreak=1e-13 gminsteps=0
 .tran {loop.STEP_MAX:.0e} {stop:.4e} 0 {loop.STEP_MAX:.0e}
 .save {' '.join(vectors)}
 {control_block(vectors)}"""

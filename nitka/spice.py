@@ -124,22 +124,72 @@ def run(deck, folder, name):
 
 
 KLU = re.compile(r"^(\.options\b[^\n]*?)\s+klu\b", re.M | re.I)
+SOURCE_STEPPING = re.compile(r"^(\.options\b[^\n]*?)\s+gminsteps=0\b", re.M | re.I)
 
 
 def run_any_solver(deck, folder, name):
-    """Run a deck on KLU, and once more on ngspice's default solver where KLU finds no operating point.
+    """Run a deck, and once more wherever it finds no operating point: with gmin stepping if the deck
+    skips it, then on ngspice's default solver if it is on KLU.
 
     With the extracted pumps, KLU finds no operating point of the whole deck at fast, where gmin and
     source stepping on the default solver find one; a transient there takes about 1.8 times as long.
     """
-    try:
-        return run(deck, folder, name)
-    except SimulationError:
-        log = (Path(folder) / f"{name}.log").read_text().lower()
-        if "operating point could not be simulated" not in log or not KLU.search(deck):
-            raise
-    print(f"  {name}: KLU found no operating point, so it runs again on the default solver", flush=True)
-    return run(KLU.sub(r"\1", deck, count=1), folder, name)
+    attempts = [(deck, None)]
+    if SOURCE_STEPPING.search(deck):
+        attempts.append((SOURCE_STEPPING.sub(r"\1", deck, count=1),
+                         "source stepping found no operating point, so it runs again with gmin stepping"))
+    if KLU.search(attempts[-1][0]):
+        attempts.append((KLU.sub(r"\1", attempts[-1][0], count=1),
+                         "KLU found no operating point, so it runs again on the default solver"))
+    for index, (attempt, _) in enumerate(attempts):
+        try:
+            return run(attempt, folder, name)
+        except SimulationError:
+            log = (Path(folder) / f"{name}.log").read_text().lower()
+            if index == len(attempts) - 1 or "operating point could not be simulated" not in log:
+                raise
+        print(f"  {name}: {attempts[index + 1][1]}", flush=True)
+
+
+# Node voltages that 'wrnodev' writes at the end of a run, for the .nodeset of a later run of the
+# same circuit
+START = "start.ic"
+START_LINE = re.compile(r"^\.ic v\(([^()\s]+)\) = (\S+)$", re.I)
+
+
+def nodeset(path, deck, skip=None):
+    """.nodeset lines from the node voltages in path, for the nodes that deck leaves free.
+
+    Nodes that a voltage source or an .ic of the deck fixes are left out, and so are those whose names
+    skip matches. The .ic holds its own nodes, and KLU has no diagonal element to pin a source's node.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no node voltages to start from")
+    fixed = {"0", "gnd"}
+    for line in deck.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0][0] in "Vv":
+            fixed.update(field.lower() for field in fields[1:3])
+        elif fields and fields[0].lower() == ".ic":
+            fixed.update(node.lower() for node in re.findall(r"v\(([^()\s]+)\)", line, re.I))
+    values = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = START_LINE.match(line.strip())
+        if not found:
+            raise SimulationError(f"{path}:{number}: not a node voltage: {line.strip()!r}")
+        node, text = found.group(1).lower(), found.group(2)
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: {text} is not a number") from None
+        if node not in fixed and not (skip and skip.search(node)):
+            values.append(f"v({node})={value:.6g}")
+    if not values:
+        raise SimulationError(f"{path}: no free node to start from")
+    return "\n".join(".nodeset " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8))
 
 
 def cpu_seconds():

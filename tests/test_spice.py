@@ -1,6 +1,7 @@
 """Cost record of the ngspice runs"""
 
 import os
+import re
 import tempfile
 import unittest
 from pathlib import Path
@@ -70,6 +71,98 @@ class Record(unittest.TestCase):
         self.assertEqual(lines[0] + "\n", spice.RECORD_HEADER)
         self.assertEqual(lines[1], "settle/settle,12.35,40.50,1500,20,4400")
         self.assertEqual(lines[2], "levels,0.50,,,,")
+
+
+START = """* Intermediate Transient Solution
+* Circuit: * closed loop on transistors
+* Recorded at simulation time: 4e-12
+.ic v(vdd) = 1.2
+.ic v(vint) = 0.5874
+.ic v(xtop.bias) = 0.61234567
+.ic v(xtop.xbias.tap3) = 0.149803
+.ic v(xtop.out) = -1.5e-07
+"""
+
+DECK = """* closed loop
+Vdd vdd 0 1.2
+Xtop vdd out vint 0 top
+.ic v(vint)=0.5874
+.end
+"""
+
+
+class Nodeset(unittest.TestCase):
+    def write(self, text):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = Path(folder.name) / spice.START
+        path.write_text(text)
+        return path
+
+    def test_free_nodes_only(self):
+        print("nodeset of the nodes that the deck leaves free")
+        lines = spice.nodeset(self.write(START), DECK, re.compile(r"\.xbias\.tap\d+$"))
+        self.assertEqual(lines, ".nodeset v(xtop.bias)=0.612346 v(xtop.out)=-1.5e-07")
+        self.assertIn("v(xtop.xbias.tap3)=0.149803", spice.nodeset(self.write(START), DECK))
+
+    def test_long_lists_wrap(self):
+        text = "".join(f".ic v(n{index}) = {index * 0.1:g}\n" for index in range(20))
+        lines = spice.nodeset(self.write(text), DECK).splitlines()
+        self.assertEqual([len(line.split()) - 1 for line in lines], [8, 8, 4])
+        self.assertTrue(all(line.startswith(".nodeset v(") for line in lines))
+        self.assertIn("v(n19)=1.9", lines[-1])
+
+    def test_missing_garbled_or_empty_fails(self):
+        for text in (START.replace("= 0.61234567", "= 0.6l2"), START.replace(".ic v(xtop.bias)", ".ic xtop.bias"),
+                     "* Intermediate Transient Solution\n.ic v(vdd) = 1.2\n"):
+            with self.assertRaises(spice.SimulationError):
+                spice.nodeset(self.write(text), DECK)
+        with self.assertRaises(spice.SimulationError):
+            spice.nodeset(Path(tempfile.gettempdir()) / "no_such_start.ic", DECK)
+
+
+class Fallback(unittest.TestCase):
+    def attempts(self, deck, failures):
+        """Options lines of the decks that run_any_solver tries, with the first failures failing."""
+        tried = []
+
+        def fake(attempt, folder, name):
+            tried.append(re.search(r"^\.options.*$", attempt, re.M).group(0))
+            if len(tried) <= len(failures):
+                Path(folder, f"{name}.log").write_text(failures[len(tried) - 1])
+                raise spice.SimulationError(f"{name}: failed")
+            return "log"
+
+        original = spice.run
+        spice.run = fake
+        try:
+            with tempfile.TemporaryDirectory() as folder:
+                try:
+                    spice.run_any_solver(deck, folder, "run")
+                except spice.SimulationError:
+                    tried.append("raised")
+        finally:
+            spice.run = original
+        return tried
+
+    def test_order(self):
+        print("operating point retried with gmin stepping, then on the default solver")
+        deck = "* t\n.options method=trap klu minbreak=1e-13 gminsteps=0\n.tran 1p 1n\n.end\n"
+        no_point = "Error: The operating point could not be simulated successfully.\n"
+        self.assertEqual(self.attempts(deck, [no_point, no_point]),
+                         [".options method=trap klu minbreak=1e-13 gminsteps=0",
+                          ".options method=trap klu minbreak=1e-13", ".options method=trap minbreak=1e-13"])
+        self.assertEqual(self.attempts(deck, [no_point]), [".options method=trap klu minbreak=1e-13 gminsteps=0",
+                                                           ".options method=trap klu minbreak=1e-13"])
+        self.assertEqual(self.attempts(deck.replace(" gminsteps=0", ""), [no_point]),
+                         [".options method=trap klu minbreak=1e-13", ".options method=trap minbreak=1e-13"])
+
+    def test_other_failures_and_the_last_attempt_raise(self):
+        deck = "* t\n.options method=trap klu gminsteps=0\n.tran 1p 1n\n.end\n"
+        no_point = "Error: The operating point could not be simulated successfully.\n"
+        self.assertEqual(self.attempts(deck, ["Error: timestep too small\n"]),
+                         [".options method=trap klu gminsteps=0", "raised"])
+        self.assertEqual(self.attempts(deck, [no_point] * 3)[-1], "raised")
 
 
 if __name__ == "__main__":

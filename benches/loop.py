@@ -459,11 +459,13 @@ def settle_run(folder, vdd, vint, vcm, oscillator):
 
 
 def start_run(folder, vdd, band, vint, vcm):
-    """The whole deck 4 ps into the open run, as .nodeset lines for the open and transistor runs.
+    """The whole deck 4 ps into the open run, as .nodeset lines for the transistor run.
 
-    From there their operating points take a few Newton iterations on KLU at every corner, where gmin
-    and source stepping took some 3600 at tt and KLU found none at fast, and both runs start with the
-    flops of this one.
+    From there the transistor run's operating point takes a few Newton iterations on KLU at every
+    corner, where gmin and source stepping took some 3600 at tt and KLU found none at fast, and it starts
+    with the open run's flops. The open run keeps its own search, because a .nodeset moved its tank by
+    3 ppm and the trimmed vint by 0.08 mV, which sent the settling run's operating point into ngspice's
+    transient search at tt, where vint lost its .ic.
     """
     nominal, release, _ = timing()
     deck = transistor_deck(vdd, band, vint, vcm, vcm, nominal, release, STEP_MAX, pumps=False, record=True)
@@ -471,7 +473,7 @@ def start_run(folder, vdd, band, vint, vcm):
     return spice.nodeset(Path(folder) / spice.START, deck, LADDER)
 
 
-def open_run(folder, vdd, band, vint, vcm, start=None):
+def open_run(folder, vdd, band, vint, vcm):
     """Every block with the pumps off: the frequency at vprop = vcm, vprop's start, and the ref edges
     to compare once vint is moved to the lock point.
 
@@ -482,8 +484,8 @@ def open_run(folder, vdd, band, vint, vcm, start=None):
     nominal, release, enabled = timing()
     stop = enabled + T_REF + 1.5e-9
     print("running every block with the pumps off", flush=True)
-    log = spice.run_any_solver(transistor_deck(vdd, band, vint, vcm, vcm, nominal, release, stop, pumps=False,
-                                               start=start), folder, "open")
+    log = spice.run_any_solver(transistor_deck(vdd, band, vint, vcm, vcm, nominal, release, stop, pumps=False),
+                               folder, "open")
     time, wave = measure.read_wrdata(folder / "loop.txt")
     tank = wave["v(xtop.xosc.outp)"] - wave["v(xtop.xosc.outn)"]
     pull = measure.average(time, wave["v(vprop)"], *PULL_WINDOW) - vcm
@@ -601,7 +603,7 @@ def main():
 
     # move the preset to the whole deck's lock point
     start = start_run(folder / "transistor", vdd, band, vint, levels.vcm)
-    frequency, offset, vprop, compared = open_run(folder / "transistor", vdd, band, vint, levels.vcm, start)
+    frequency, offset, vprop, compared = open_run(folder / "transistor", vdd, band, vint, levels.vcm)
     alone = np.polyval(fit[1:], vint - fit[0])
     deck_offset = frequency - kvp * offset - alone
     trimmed, kvi, square = lock_point(folder / "preset", vdd, levels, band, fit, deck_offset)

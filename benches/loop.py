@@ -51,6 +51,9 @@ DRIFT_CYCLES = 20
 # at tt, so the run has not settled.
 DRIFT_LIMIT = 1.5e-12
 TAIL_START = 100
+# The bias ladder's taps touch nothing but rppd terminals, which leave KLU no diagonal element to pin
+# a .nodeset with.
+LADDER = re.compile(r"\.xbias\.tap\d+$")
 # KLU has dropped the .ic of vint without a warning (at 0.85 V in the settling sweep), so a run that does
 # not start where its deck set vint fails.
 START_TOLERANCE = 5e-3
@@ -277,12 +280,26 @@ wrdata {data} {' '.join(vectors)}
 """
 
 
+START_CONTROL = f""".control
+run
+wrnodev {spice.START}
+.endc
+.end
+"""
+
+
 TRANSISTOR_VECTORS = ["v(ref)", "v(fb)", "v(vint)", "v(vprop)", "i(vdd)", "v(xtop.xosc.outp)",
                       "v(xtop.xosc.outn)"]
 
 
-def transistor_deck(vdd, band, vint, vcm, vprop, ref_edges, release, stop, pumps=True):
-    """Every block on transistors; with pumps False only the divider is released."""
+def transistor_deck(vdd, band, vint, vcm, vprop, ref_edges, release, stop, pumps=True, start=None, record=False):
+    """Every block on transistors; with pumps False only the divider is released.
+
+    start holds .nodeset lines for the operating point, and record writes the node voltages at stop in
+    place of the waveforms.
+    """
+    control = START_CONTROL if record else control_block('loop.txt', TRANSISTOR_VECTORS)
+    start = f"{start}\n" if start else ""
     return f"""* closed loop on transistors
 {spice.includes()}{PARENTS}
 Vdd vdd 0 {vdd}
@@ -295,12 +312,12 @@ Xtop ref rst nsel b0 b1 b2 b3 b4 icp0 icp1 icp2 icp3 pre0 pre1 hold pump_en
 Vvco_en vco_en 0 {vdd}
 Vout_en out_en 0 {vdd}
 .ic v(vint)={vint} v(vprop)={vprop} v(xtop.xosc.outp)={KICK} v(xtop.xosc.outn)={-KICK}
-* Drop breakpoints within 0.1 ps of a time point. At slow, ngspice cut the step to 5e-24 s at a ref
+{start}* Drop breakpoints within 0.1 ps of a time point. At slow, ngspice cut the step to 5e-24 s at a ref
 * breakpoint and stopped.
 .options method=trap klu minbreak=1e-13
 .tran {STEP_MAX:.0e} {stop:.4e} 0 {STEP_MAX:.0e}
 .save {' '.join(TRANSISTOR_VECTORS)}
-{control_block('loop.txt', TRANSISTOR_VECTORS)}"""
+{control}"""
 
 
 SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(vint)", "v(vprop)"]
@@ -483,6 +500,21 @@ def settle_run(folder, vdd, vint, vcm, oscillator, cycles):
     return run, compared[0]
 
 
+def start_run(folder, vdd, band, vint, vcm):
+    """The whole deck 4 ps into the open run, as .nodeset lines for the transistor run.
+
+    From there the transistor run's operating point takes a few Newton iterations on KLU at every
+    corner, where gmin and source stepping took some 3600 at tt and KLU found none at fast, and it starts
+    with the open run's flops. The open run keeps its own search, because a .nodeset moved its tank by
+    3 ppm and the trimmed vint by 0.08 mV, which sent the settling run's operating point into ngspice's
+    transient search at tt, where vint lost its .ic.
+    """
+    nominal, release, _ = timing()
+    deck = transistor_deck(vdd, band, vint, vcm, vcm, nominal, release, STEP_MAX, pumps=False, record=True)
+    spice.run_any_solver(deck, folder, "start")
+    return spice.nodeset(Path(folder) / spice.START, deck, LADDER)
+
+
 def open_run(folder, vdd, band, vint, vcm):
     """Every block with the pumps off: the frequency at vprop = vcm, vprop's start, and the ref edges
     to compare once vint is moved to the lock point.
@@ -511,11 +543,12 @@ def open_run(folder, vdd, band, vint, vcm):
     return frequency, offset, vcm - pull, compared
 
 
-def transistor_run(folder, vdd, band, vint, vcm, vprop, compared):
+def transistor_run(folder, vdd, band, vint, vcm, vprop, compared, start=None):
     nominal, release, _ = timing()
     stop = compared[-1] + T_REF / 2
     print(f"transistor run: {TRANSISTOR_CYCLES} reference cycles, ref {STEP * 1e12:.0f} ps ahead", flush=True)
-    run = Run(transistor_deck(vdd, band, vint, vcm, vprop, nominal + compared, release, stop), folder, "loop")
+    run = Run(transistor_deck(vdd, band, vint, vcm, vprop, nominal + compared, release, stop, start=start),
+              folder, "loop")
     run.start()
     return run
 
@@ -616,6 +649,7 @@ def main():
     vint, _ = solve_fit(fit, F_TARGET)
 
     # move the preset to the whole deck's lock point
+    start = start_run(folder / "transistor", vdd, band, vint, levels.vcm)
     frequency, offset, vprop, compared = open_run(folder / "transistor", vdd, band, vint, levels.vcm)
     alone = np.polyval(fit[1:], vint - fit[0])
     deck_offset = frequency - kvp * offset - alone
@@ -626,7 +660,7 @@ def main():
           f"oscillator alone, Kvi {kvi / 1e6:.1f} MHz/V, Kvp {kvp / 1e6:.1f} MHz/V", flush=True)
 
     # start the transistor run first, since it takes longest
-    transistor = transistor_run(folder / "transistor", vdd, band, trimmed, levels.vcm, vprop, compared)
+    transistor = transistor_run(folder / "transistor", vdd, band, trimmed, levels.vcm, vprop, compared, start)
 
     # measure the blocks for the loop model while it runs
     params, missing = None, None

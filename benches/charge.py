@@ -323,7 +323,7 @@ def main():
     for key, value in figures.items():
         print(f"{key} = {value:.4f}")
     print(f"offset_ps = {worst * 1e12:.3f}")
-    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+    print(f"bench_cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -155,7 +155,7 @@ def main():
     figures = {"vint_low_v": min(case[4] for case in cases),
                "vint_high_v": max(case[4] for case in cases),
                "drift_mhz": max(abs(case[6]) for case in cases) / 1e6,
-               "cpu_s": spice.cpu_seconds()}
+               "bench_cpu_s": spice.cpu_seconds()}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -227,7 +227,7 @@ def main():
         print(f"{key} = {value:.4f}")
     print(f"spe_ps = {abs(worst_error) * 1e12:.3f}")
     print(f"spur_dbc = {spur:.2f}")
-    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+    print(f"bench_cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

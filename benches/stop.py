@@ -152,7 +152,7 @@ def main():
         halves.append(half)
 
     figures = {"stops": len(OFFSETS), "pulses_after_stop": pulses, "runt_pulses": runts,
-               "half_period_ps": float(np.median(halves)) * 1e12, "cpu_s": spice.cpu_seconds()}
+               "half_period_ps": float(np.median(halves)) * 1e12, "bench_cpu_s": spice.cpu_seconds()}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -332,7 +332,7 @@ def main():
     print(f"  highest device voltage {worst[0]:.3f} V on {worst[1]}", flush=True)
     figures["vmax_device_v"] = worst[0]
 
-    figures["cpu_s"] = spice.cpu_seconds()
+    figures["bench_cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

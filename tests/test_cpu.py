@@ -33,11 +33,12 @@ class Cost(unittest.TestCase):
                       runs="settle/settle,1000.5,990,1,0,5\nlevels,0.5,,,,\n")
             bench_run(spec, "pump", "slow_sample_1", "bench_cpu_s = 60\n", 70)
             bench_run(spec, "pump", "slow_sample_2", "bench_cpu_s = 90\n", 95)
+            bench_run(Path(name) / "faults" / "lf_rp_slip" / "run" / "spec", "model", "tt", "bench_cpu_s = 300\n", 320)
             bench_run(spec, "div", "fast", "Total analysis time (seconds) = 40\nTotal analysis time (seconds) = 55\n",
                       60, log_name="div.log")
             rows, long_runs = cpu.table(cpu.bench_runs(name))
-        self.assertEqual(rows, [("div", "fast", 1, 60.0, 55.0), ("loop", "tt", 1, 900.0, 1200.0),
-                                ("pump", "slow", 2, 165.0, 150.0)])
+        self.assertEqual(rows, [("div", "fast", 1, 60.0, 55.0), ("lf_rp_slip:model", "tt", 1, 320.0, 300.0),
+                                ("loop", "tt", 1, 900.0, 1200.0), ("pump", "slow", 2, 165.0, 150.0)])
         self.assertEqual(long_runs, [("loop", "tt", "settle/settle", 1000.5)])
 
     def test_run_without_cpu(self):

@@ -49,25 +49,30 @@ def ngspice_runs(path):
 
 
 def bench_runs(folder):
-    """(bench, corner, wall s, CPU s or None, longest ngspice run) of each bench run under folder/spec.
+    """(bench, corner, wall s, CPU s or None, longest ngspice run) of each bench run under folder/spec, and
+    of each fault's runs under folder/faults/NAME/run/spec, whose bench is named 'FAULT:BENCH'.
 
     The corner is the run folder's name less a mismatch sample's suffix, so that a corner's samples add up.
     """
-    spec = Path(folder) / "spec"
+    folder = Path(folder)
+    specs = [("", folder / "spec")] + [(f"{fault.name}:", fault / "run" / "spec")
+                                       for fault in sorted((folder / "faults").glob("*"))]
     found = []
-    for command in sorted(spec.glob("*/*/*.log.cmd")):
-        log = command.with_suffix("")
-        if not log.is_file():
-            raise CostError(f"{command}: the run has no log")
-        bench, run = command.relative_to(spec).parts[:2]
-        corner = re.sub(r"_sample_\d+$", "", run)
-        text = log.read_text(errors="replace")
-        cpu = log_cpu(text, deck=command.name != "command.log.cmd")
-        runs = ngspice_runs(command.parent / "runs.csv") if (command.parent / "runs.csv").is_file() else []
-        longest = max(runs, key=lambda row: row[1]) if runs else None
-        found.append((bench, corner, log.stat().st_mtime - command.stat().st_mtime, cpu, longest))
+    for prefix, spec in specs:
+        for command in sorted(spec.glob("*/*/*.log.cmd")):
+            log = command.with_suffix("")
+            if not log.is_file():
+                raise CostError(f"{command}: the run has no log")
+            bench, run = command.relative_to(spec).parts[:2]
+            corner = re.sub(r"_sample_\d+$", "", run)
+            text = log.read_text(errors="replace")
+            cpu = log_cpu(text, deck=command.name != "command.log.cmd")
+            table = command.parent / "runs.csv"
+            runs = ngspice_runs(table) if table.is_file() else []
+            longest = max(runs, key=lambda row: row[1]) if runs else None
+            found.append((prefix + bench, corner, log.stat().st_mtime - command.stat().st_mtime, cpu, longest))
     if not found:
-        raise CostError(f"no bench runs under {spec}")
+        raise CostError(f"no bench runs under {folder / 'spec'}")
     return found
 
 
@@ -94,12 +99,12 @@ def main(folders):
     for folder in map(Path, folders):
         rows, long_runs = table(bench_runs(folder))
         print(f"wall and CPU minutes by bench and corner, {folder.name} (runs of a corner summed):")
-        print(f"  {'bench':8s} {'corner':16s} {'runs':>4s} {'wall':>7s} {'CPU':>7s}")
+        print(f"  {'bench':30s} {'corner':16s} {'runs':>4s} {'wall':>7s} {'CPU':>7s}")
         for bench, corner, count, wall, cpu in rows:
             shown = f"{cpu / 60:7.1f}" if cpu is not None else "      -"
-            print(f"  {bench:8s} {corner:16s} {count:4d} {wall / 60:7.1f} {shown}")
+            print(f"  {bench:30s} {corner:16s} {count:4d} {wall / 60:7.1f} {shown}")
         known = [cpu for *_, cpu in rows if cpu is not None]
-        print(f"  {'all':8s} {'':16s} {sum(row[2] for row in rows):4d} {sum(row[3] for row in rows) / 60:7.1f} "
+        print(f"  {'all':30s} {'':16s} {sum(row[2] for row in rows):4d} {sum(row[3] for row in rows) / 60:7.1f} "
               f"{sum(known) / 60:7.1f}" + ("" if len(known) == len(rows) else " (runs marked - print no CPU)"))
         for bench, corner, run, cpu in long_runs:
             print(f"  single ngspice run over {LONG_RUN / 60:.0f} CPU-minutes: {bench} {corner} {run} "

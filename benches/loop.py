@@ -325,15 +325,17 @@ Xclk100 ref rst clk100 vdd 0 div2
 
 # Preset
 
+# The preset's band runs are the model's too, so own_lock_band keeps them here for model_parameters.
+oscillator_runs = {}
+
+
 def own_lock_band(folder, vdd, levels):
     """The band that the oscillator alone puts nearest F_TARGET at vmid, a first guess of vint for
     F_TARGET in it, and Kvp there."""
-    table = characterise.oscillator_bands(folder, vdd, levels, targets=(F_TARGET,))
-    band = table["lock_bands"][N]
-    curve = table["bands"][band]
-    vint = characterise.lock_point(curve["vint_v"], curve["freq_hz"], F_TARGET)
-    kvp = characterise.proportional_gain(folder, vdd, levels, [(band, vint)])[band]
-    return band, vint, kvp
+    found = characterise.oscillator_part(folder, vdd, levels)
+    oscillator_runs.update(found)
+    band, vint = found["lock"][N]
+    return band, vint, found["kvp_hz_per_v"][str(band)]
 
 
 def tuning_fit(folder, vdd, levels, band, centre):
@@ -372,10 +374,11 @@ def lock_point(folder, vdd, levels, band, fit, offset):
     return vint, kvi, fit[1]
 
 
-def model_parameters(folder, corner, vdd, temp):
-    """The loop model's parameters, measured on the blocks at this corner."""
+def model_parameters(folder, corner, vdd, temp, use="step"):
+    """The loop model's parameters for use, measured on the blocks at this corner, with the preset's
+    band runs if it has made them."""
     try:
-        return characterise.measure(folder, corner, vdd, temp)
+        return characterise.measure(folder, corner, vdd, temp, use, oscillator_runs or None)
     except (model.ModelError, spice.SimulationError) as error:
         raise measure.MeasureError(f"loop model parameters: {error}") from None
 

@@ -386,7 +386,7 @@ def main():
     print(f"wake at {corner}, vdd {vdd} V, {temp} C", flush=True)
 
     # measure the blocks for the model, and calibrate at N = 25 around it
-    params = loop.model_parameters(folder / "model", corner, vdd, temp)
+    params = loop.model_parameters(folder / "model", corner, vdd, temp, "plant")
     params_path = folder / "model" / "params.json"
     params_path.write_text(json.dumps(params, indent=1))
     calibration = logic.coldstart(params_path, N, folder / "coldstart")

@@ -536,8 +536,16 @@ FIRST_FALL = 0.5e-9
 PRE_PULSE = 0.5e-9
 PULSE_MAX_STEP = 100e-12
 OFFSET_POINTS = (-5e-12, 10e-12)
-OFFSET_CYCLES = 16
-OFFSET_COUNTED = 8
+# CPI's charge a cycle creeps at every point (at tt by -0.02 fC a cycle at -5 ps and +0.06 fC a cycle at
+# +10 ps, still after 24 cycles), so the null follows the middle of the counted cycles, by -0.06 ps a
+# cycle at tt. The charge and the error at the PFD also alternate with DIV2's loads (by up to 0.7 ps at
+# slow), so an even number of cycles is counted. Cycles 12 and 13 of each point keep the middle of
+# cycles 9 to 16, and moved the null by -0.04, -0.015 and +0.023 ps at tt, slow and fast, and by -0.07 and
+# -0.11 ps at tt and fast at 125 C. That is under a third of its own scatter: at tt and 125 C a mark-to-fb
+# delay 0.06 ps longer moved the null of cycles 9 to 16 from 0.87 to 1.26 ps. The relock row at slow
+# moves by one reference cycle for about 0.04 ps.
+OFFSET_CYCLES = 13
+OFFSET_COUNTED = 2
 FB_DRIVER_DELAY = 150e-12
 DELAY_CYCLES = 2
 
@@ -700,6 +708,9 @@ def pump_pulses(folder, vdd, levels, c_vprop):
 def cycle_charges(time, wave, vdd, rises, indices):
     """Error at the PFD and the charges into vprop and vint of each cycle in indices, each counted from
     half a period before its rising ref edge to half a period after it."""
+    indices = list(indices)
+    if any(not 0 <= index < len(rises) for index in indices):
+        raise waves.MeasureError(f"cycles {indices} lie outside the {len(rises)} scheduled")
     level = vdd / 2
     ref = waves.crossings(time, wave["v(ref)"], level)
     fb = waves.crossings(time, wave["v(fb)"], level)
@@ -776,8 +787,8 @@ def pump_null(folder, vdd, levels, c_vprop, vint):
 
     This is where the loop settles and what it holds on vprop through Rp. The PFD runs OFFSET_CYCLES
     cycles at each offset in OFFSET_POINTS, and the last OFFSET_COUNTED of them are counted. Note that
-    CPI's charge a cycle still creeps by about 0.05 fC a cycle there (tt), so the null depends a little on
-    these counts: at tt, cycles 9 to 16 of each point put it 0.3 ps above cycles 17 to 24.
+    CPI's charge a cycle still creeps there, so the null depends on these counts: at tt, cycles 9 to 16 of
+    each point put it 0.3 ps above cycles 17 to 24.
     """
     # time the divider's output stages first, so that the offsets fall about the null
     ref_edges, fb_edges, rises = pulse_schedule([0.0] * DELAY_CYCLES)
@@ -823,16 +834,36 @@ def lock_point(vint, freq, target):
     return float(np.interp(target, freq, vint))
 
 
-def measure(folder, corner, vdd, temp):
-    """The loop model's parameter set at one corner, every value from a run of the blocks there.
+# Parts that each use of the parameter set (model.USES) measures beyond the loop's own blocks
+USES = {"model": ("startup", "noise"), "plant": ("startup",), "step": ()}
+
+
+def oscillator_part(folder, vdd, levels):
+    """The band table, the lock point of each N and Kvp there, as measure() takes them."""
+    found = oscillator_bands(folder, vdd, levels)
+    table = found["bands"]
+    lock = {}
+    for n, band in sorted(found["lock_bands"].items()):
+        lock[n] = (band, lock_point(table[band]["vint_v"], table[band]["freq_hz"], n * FREF))
+    gains = proportional_gain(folder, vdd, levels, sorted(set(lock.values())))
+    return {"levels": levels, "bands": table, "lock": lock,
+            "kvp_hz_per_v": {str(band): float(gain) for band, gain in gains.items()}}
+
+
+def measure(folder, corner, vdd, temp, use="model", oscillator=None):
+    """The loop model's parameter set at one corner for use, every value from a run of the blocks there.
 
     The oscillator, the filter, the PFD's pulses, the start-up and the divider are run here, the pumps'
     held currents, hold leakage and noise and the PFD's edge jitter by nitka.pumps, and the oscillator's
     noise by nitka.noise. Each run includes the corner's models and cells through $SIGNOFF_HEADER and
-    $SIGNOFF_NETLIST, and the run's temperature is the header's.
+    $SIGNOFF_NETLIST, and the run's temperature is the header's. oscillator is what oscillator_part gave
+    in this run, if it has run already.
     """
     from nitka import model, noise, pumps
 
+    if use not in USES:
+        raise waves.MeasureError(f"no use {use!r} of a parameter set, only {', '.join(USES)}")
+    extra = USES[use]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start = spice.cpu_seconds()
@@ -840,16 +871,11 @@ def measure(folder, corner, vdd, temp):
     def spent(step):
         print(f"  {step}: {spice.cpu_seconds() - start:.0f} CPU-s so far", flush=True)
 
-    levels = bias_levels(folder, vdd)
-
     # bands, and the proportional gain at each lock point
-    oscillator = oscillator_bands(folder, vdd, levels)
-    table = oscillator["bands"]
-    lock = {}
-    for n, band in sorted(oscillator["lock_bands"].items()):
-        lock[n] = (band, lock_point(table[band]["vint_v"], table[band]["freq_hz"], n * FREF))
-    gains = proportional_gain(folder, vdd, levels, sorted(set(lock.values())))
-    kvp = {str(band): float(gain) for band, gain in gains.items()}
+    if oscillator is None:
+        oscillator = oscillator_part(folder, vdd, bias_levels(folder, vdd))
+    levels = oscillator["levels"]
+    lock = oscillator["lock"]
     c_vprop = vprop_capacitance(folder, vdd, levels, *lock[N_VALUES[-1]])
     spent("oscillator gains")
 
@@ -862,23 +888,7 @@ def measure(folder, corner, vdd, temp):
     currents = pumps.pump_currents(folder, vdd, levels)
     spent("pump currents")
     hold_leak = pumps.hold_leakage(folder, vdd, levels)
-    pump_noise = pumps.pump_noise(folder, vdd, levels)
-    spent("hold leakage and pump noise")
-    pfd_jitter = pumps.edge_jitter(folder, vdd)
-    spent("edge jitter")
-
-    # oscillator start-up and noise at 5.2 GHz, divider release
-    band, vint = lock[N_VALUES[-1]]
-    startup = oscillator_startup(folder, vdd, levels, band, vint)
-    spent("start-up")
-    vco = noise.oscillator_noise(folder, vdd, levels, band, vint)
-    spent("oscillator noise")
-    vco_noise = {"carrier_hz": float(vco["carrier_hz"]), "offset_hz": [float(f) for f in vco["offset_hz"]],
-                 "parts": {name: [float(v) for v in values] for name, values in vco["parts"].items()}}
-    if isinstance(vco.get("basis"), str):
-        vco_noise["basis"] = vco["basis"]
-    latency, div2_delay = divider_release(folder, vdd)
-    spent("divider")
+    spent("hold leakage")
 
     cp = passives["cp_filter_f"] + passives["cp_pump_f"] + passives["cp_wire_f"] + c_vprop
     print(f"Cp {cp * 1e15:.1f} fF in all: filter {passives['cp_filter_f'] * 1e15:.1f}, CPP "
@@ -887,16 +897,37 @@ def measure(folder, corner, vdd, temp):
     params = {
         "corner": corner, "vdd_v": float(vdd), "temp_c": float(temp), "fref_hz": FREF,
         "vcm_v": levels.vcm, "vmid_v": levels.vmid, "vlo_v": levels.vlo, "vhi_v": levels.vhi,
-        "bands": table, "kvp_hz_per_v": kvp,
+        "bands": oscillator["bands"], "kvp_hz_per_v": dict(oscillator["kvp_hz_per_v"]),
         **{key: [float(value) for value in currents[key]] for key in ("ip_up_a", "ip_dn_a", "ii_up_a", "ii_dn_a")},
         "ip_gain_a": pulses["ip_gain_a"], "ii_gain_a": pulses["ii_gain_a"],
         "rp_ohm": passives["rp_ohm"], "cp_f": cp, "ci_f": passives["ci_f"],
         "on_time_s": pulses["on_time_s"], "pump_null_s": null["pump_null_s"], "ip_null_a": null["ip_null_a"],
-        "hold_leak_a": float(hold_leak), "osc_startup_s": startup,
-        "release_latency_s": latency, "div2_delay_s": div2_delay,
-        "noise": {"pfd_jitter_s": float(pfd_jitter),
-                  "cpp_current_a2_per_hz": float(pump_noise["cpp_current_a2_per_hz"]),
-                  "cpi_current_a2_per_hz": float(pump_noise["cpi_current_a2_per_hz"]),
-                  "vco": vco_noise},
+        "hold_leak_a": float(hold_leak),
     }
-    return model.check_params(params)
+
+    # oscillator start-up at 5.2 GHz
+    band, vint = lock[N_VALUES[-1]]
+    if "startup" in extra:
+        params["osc_startup_s"] = oscillator_startup(folder, vdd, levels, band, vint)
+        spent("start-up")
+
+    # noise of the pumps, the PFD and the oscillator at 5.2 GHz
+    if "noise" in extra:
+        pump_noise = pumps.pump_noise(folder, vdd, levels)
+        pfd_jitter = pumps.edge_jitter(folder, vdd)
+        spent("pump noise and edge jitter")
+        vco = noise.oscillator_noise(folder, vdd, levels, band, vint)
+        spent("oscillator noise")
+        vco_noise = {"carrier_hz": float(vco["carrier_hz"]), "offset_hz": [float(f) for f in vco["offset_hz"]],
+                     "parts": {name: [float(v) for v in values] for name, values in vco["parts"].items()}}
+        if isinstance(vco.get("basis"), str):
+            vco_noise["basis"] = vco["basis"]
+        params["noise"] = {"pfd_jitter_s": float(pfd_jitter),
+                           "cpp_current_a2_per_hz": float(pump_noise["cpp_current_a2_per_hz"]),
+                           "cpi_current_a2_per_hz": float(pump_noise["cpi_current_a2_per_hz"]),
+                           "vco": vco_noise}
+
+    # divider release
+    params["release_latency_s"], params["div2_delay_s"] = divider_release(folder, vdd)
+    spent("divider")
+    return model.check_params(params, use)

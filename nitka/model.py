@@ -28,6 +28,16 @@ POSITIVE = ("vdd_v", "fref_hz", "ip_gain_a", "ii_gain_a", "rp_ohm", "cp_f", "ci_
 CURRENTS = ("ip_up_a", "ip_dn_a", "ii_up_a", "ii_dn_a")
 NOISE_FLOATS = ("pfd_jitter_s", "cpp_current_a2_per_hz", "cpi_current_a2_per_hz")
 
+# Keys that each use of a parameter set reads. "model" serves every row of the model bench. "plant" runs
+# CTRL around the loop (cold start, relock, wake) and needs no noise. "step" is the locked loop's step
+# response, whose oscillator runs from the start, so it needs no start-up time either.
+PLANT_KEYS = ("corner", "bands", "kvp_hz_per_v") + FLOATS + CURRENTS
+USES = {
+    "model": PLANT_KEYS + ("noise",),
+    "plant": PLANT_KEYS,
+    "step": tuple(key for key in PLANT_KEYS if key != "osc_startup_s"),
+}
+
 
 class ModelError(ValueError):
     pass
@@ -39,10 +49,10 @@ class NotSettled(ModelError):
 
 # Parameters
 
-def load_params(path):
+def load_params(path, use="model"):
     """Read and check the parameter set that the model bench measured at one corner.
 
-    Every value is SI and every key is required.
+    Every value is SI. Every key is required for the use "model", and the other uses of USES need fewer.
 
     | key | type | meaning |
     |---|---|---|
@@ -79,7 +89,7 @@ def load_params(path):
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ModelError(f"{path}: not JSON: {error}") from None
     try:
-        return check_params(params)
+        return check_params(params, use)
     except ModelError as error:
         raise ModelError(f"{path}: {error}") from None
 
@@ -102,20 +112,24 @@ def numbers(values, name, length=None, positive=False):
     return [number(value, f"{name}[{index}]", positive) for index, value in enumerate(values)]
 
 
-def check_params(params):
+def check_params(params, use="model"):
+    """The set, checked for use: every key that the use reads must be there, and every key that is there
+    must hold."""
+    if use not in USES:
+        raise ModelError(f"no use {use!r} of a parameter set, only {', '.join(USES)}")
     if not isinstance(params, dict):
         raise ModelError("parameter set is not a JSON object")
-    missing = [key for key in FLOATS + CURRENTS + ("corner", "bands", "kvp_hz_per_v", "noise")
-               if key not in params]
+    missing = [key for key in USES[use] if key not in params]
     if missing:
-        raise ModelError(f"missing keys: {', '.join(missing)}")
+        raise ModelError(f"missing keys for the use {use}: {', '.join(missing)}")
     if not isinstance(params["corner"], str):
         raise ModelError("corner is not a name")
 
     # scalars and pump tables
     for key in FLOATS:
-        params[key] = number(params[key], key, key in POSITIVE)
-    if params["release_latency_s"] < 0:
+        if key in params:
+            params[key] = number(params[key], key, key in POSITIVE)
+    if params.get("release_latency_s", 0.0) < 0:
         raise ModelError("release_latency_s is negative")
     for key in CURRENTS:
         params[key] = numbers(params[key], key, CODES, positive=True)
@@ -146,6 +160,8 @@ def check_params(params):
         gains[code] = number(gain, f"kvp_hz_per_v[{code}]", positive=True)
 
     # noise
+    if "noise" not in params:
+        return params
     noise = params["noise"]
     if not isinstance(noise, dict):
         raise ModelError("noise is not an object")

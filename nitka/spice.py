@@ -96,20 +96,30 @@ def record(folder, name, cpu, log):
             table.write(",".join([str(run_name), f"{cpu:.2f}"] + row) + "\n")
 
 
+NGSPICE = "ngspice"
+
+
 def run(deck, folder, name):
-    """Run one deck in batch mode and return its log; any failure raises."""
+    """Run one deck in batch mode and return its log, the printed output and then the messages; any
+    failure raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / f"{name}.sp").write_text(with_usage(deck))
     path = folder / f"{name}.log"
+    messages = folder / f"{name}.messages"
 
+    # Keep ngspice's messages out of its printed output until it ends. They go out at once, and the
+    # output in blocks, so in one file a message can land inside a printed number (at fast, within
+    # a held pump current).
     # wait4 gives this ngspice's own CPU time, which threads running beside it don't share
-    with open(path, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT)
+    with open(path, "w") as output, open(messages, "w") as errors:
+        process = subprocess.Popen([NGSPICE, "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=errors)
         _, status, resources = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
+    with open(path, "a") as output:
+        output.write(messages.read_text(errors="replace"))
+    messages.unlink()
     log = path.read_text(errors="replace")
     record(folder, name, resources.ru_utime + resources.ru_stime, log)
     if process.returncode != 0:

@@ -171,6 +171,57 @@ class Null(unittest.TestCase):
                 characterise.null_point(errors, proportional, integral)
 
 
+class CycleCharges(unittest.TestCase):
+    VDD = 1.2
+
+    def clocks(self, offsets):
+        """ref and fb as ramps of 20 ps through the schedule's edges, fb offset by one value a cycle, and
+        steady currents into vprop and vint."""
+        ref_edges, fb_edges, rises = characterise.pulse_schedule(offsets)
+        time = np.arange(0.0, rises[-1] + characterise.REF_PERIOD, 1e-12)
+
+        def wave(edges):
+            level = np.full_like(time, self.VDD)
+            for edge, high in edges:
+                ramp = np.clip((time - edge + 10e-12) / 20e-12, 0.0, 1.0)
+                level = np.where(time >= edge - 10e-12, self.VDD * (ramp if high else 1 - ramp), level)
+            return level
+        return time, {"v(ref)": wave(ref_edges), "v(fb)": wave(fb_edges),
+                      "i(vprop_meter)": np.full_like(time, 2e-6), "i(vint_meter)": np.full_like(time, -1e-6)}, rises
+
+    def test_known_errors_and_charges_in_either_order(self):
+        offsets = [-7e-12, 12e-12, 0.0]
+        time, wave, rises = self.clocks(offsets)
+        for order in ([0, 1, 2], [2, 1, 0]):
+            rows = characterise.cycle_charges(time, wave, self.VDD, rises, order)
+            for row, index in zip(rows, order):
+                with self.subTest(order=order, index=index):
+                    self.assertAlmostEqual(row[0] * 1e12, offsets[index] * 1e12, delta=0.01)
+                    self.assertAlmostEqual(row[1] / (2e-6 * characterise.REF_PERIOD), 1.0, places=3)
+                    self.assertAlmostEqual(row[2] / (-1e-6 * characterise.REF_PERIOD), 1.0, places=3)
+
+    def test_a_cycle_without_one_fb_edge_or_outside_the_schedule_fails(self):
+        time, wave, rises = self.clocks([0.0, 0.0])
+        stuck = dict(wave, **{"v(fb)": np.where(time > rises[1] - 1e-9, 0.0, wave["v(fb)"])})
+        with self.assertRaises(MeasureError):
+            characterise.cycle_charges(time, stuck, self.VDD, rises, range(2))
+        with self.assertRaises(MeasureError):
+            characterise.cycle_charges(time, wave, self.VDD, rises, [5])
+
+
+class Uses(unittest.TestCase):
+    def test_each_use_of_the_model_is_measured(self):
+        from nitka import model
+        self.assertEqual(set(characterise.USES), set(model.USES))
+        self.assertIn("noise", characterise.USES["model"])
+        self.assertNotIn("noise", characterise.USES["plant"])
+        self.assertNotIn("startup", characterise.USES["step"])
+
+    def test_an_unknown_use_fails_before_any_run(self):
+        with self.assertRaises(MeasureError):
+            characterise.measure("/nonexistent", "tt", 1.2, 27.0, "relock")
+
+
 class StartUp(unittest.TestCase):
     def run_case(self, grow):
         time = np.arange(0, 40e-9, 4e-12)

@@ -258,6 +258,78 @@ class BenchFigures(unittest.TestCase):
         with self.assertRaises(model.ModelError):
             bench.summary(found, coldstart)
 
+    def test_the_relock_run_prints_no_jitter_and_needs_none(self):
+        coldstart = {25: {"vint_v": 0.58, "icp": 6, "band": 18, "coldstart_us": 150.0},
+                     26: {"vint_v": 0.61, "icp": 7, "band": 11, "coldstart_us": 160.0}}
+        found = {"bw_mhz": {25: 3.4, 26: 4.1}, "peaking_db": {25: 1.2, 26: 0.9}, "relock_us": {25: 0.9, 26: 1.3}}
+        printed = bench.summary(found, coldstart, noise=False)
+        self.assertNotIn("jitter_ps", printed)
+        self.assertEqual(printed["relock_us"], 1.3)
+        with self.assertRaises(KeyError):
+            bench.summary(found, coldstart)
+
+    def test_figures_without_noise_read_no_noise(self):
+        params = parameters()
+        del params["noise"]
+        band = lock_band(params, 25)
+        found = bench.figures(params, {25: (band, 7), 26: (lock_band(params, 26), 7)}, relock_phases=3,
+                              noise=False)
+        self.assertEqual(set(found), {"bw_mhz", "peaking_db", "relock_us"})
+        with self.assertRaises(KeyError):
+            bench.figures(params, {25: (band, 7)}, relock_phases=3)
+
+
+class RelockRun(unittest.TestCase):
+    LIMITS = """[[spec]]
+name = "bandwidth_low"
+figure = "model.bw_min_mhz"
+min = 3.0
+
+[[spec]]
+name = "relock"
+figure = "model.relock_us"
+max = 1.5
+at = {{ temp = {temp} }}
+"""
+
+    def decide(self, folder, corner, temp, limits=None, text=None):
+        with tempfile.TemporaryDirectory() as top:
+            path = Path(top) / "limits.toml"
+            path.write_text(self.LIMITS.format(temp=125) if text is None else text)
+            return bench.relock_run(Path(top) / folder, corner, temp, path if limits is None else limits)
+
+    def test_the_rows_own_folder_at_its_temperature(self):
+        self.assertTrue(self.decide("tt_temp_125", "tt", 125.0))
+        self.assertTrue(self.decide("slow_temp_125", "slow", 125.0))
+
+    def test_the_corners_own_runs_are_whole(self):
+        self.assertFalse(self.decide("tt", "tt", 27.0))
+        self.assertFalse(self.decide("slow", "slow", 125.0))
+        self.assertFalse(self.decide("fast", "fast", -40.0))
+
+    def test_a_folder_or_temperature_that_differs_runs_the_whole_bench(self):
+        self.assertFalse(self.decide("tt_temp_125", "tt", 27.0))
+        self.assertFalse(self.decide("tt_temp_125", "slow", 125.0))
+        self.assertFalse(self.decide("tt_temp_125_sample_3", "tt", 125.0))
+        self.assertFalse(self.decide("tt_temp_-40", "tt", -40.0))
+
+    def test_a_limits_file_in_doubt_runs_the_whole_bench(self):
+        relock = self.LIMITS.format(temp=125).split("\n\n")[1]
+        cases = {"missing": ("", Path("/nonexistent/limits.toml")),
+                 "garbled": ("[[spec]\nfigure = ", None),
+                 "no relock row": (self.LIMITS.format(temp=125).split("\n\n")[0], None),
+                 "two temperatures": (self.LIMITS.format(temp="[-40, 125]"), None),
+                 "text for a temperature": (self.LIMITS.format(temp='"hot"'), None),
+                 "a supply too": (self.LIMITS.format(temp="125, vdd = 1.2"), None),
+                 "relock twice": (self.LIMITS.format(temp=125) + "\n" + relock, None)}
+        for name, (text, limits) in cases.items():
+            with self.subTest(case=name):
+                self.assertFalse(self.decide("tt_temp_125", "tt", 125.0, limits, text))
+
+    def test_the_project_limits_name_the_relock_point(self):
+        self.assertTrue(bench.relock_run(Path("tt_temp_125"), "tt", 125.0))
+        self.assertFalse(bench.relock_run(Path("tt"), "tt", 27.0))
+
 
 class Parameters(unittest.TestCase):
     def write(self, folder, params):
@@ -288,6 +360,50 @@ class Parameters(unittest.TestCase):
             del params[key]
             with self.subTest(key=key), self.assertRaises(model.ModelError):
                 model.check_params(params)
+
+    def test_each_use_needs_its_own_keys(self):
+        base = parameters()
+        for use, keys in model.USES.items():
+            for key in keys:
+                params = copy.deepcopy(base)
+                del params[key]
+                with self.subTest(use=use, key=key), self.assertRaises(model.ModelError):
+                    model.check_params(params, use)
+
+    def test_a_set_without_noise_serves_the_plant_and_the_step(self):
+        params = parameters()
+        del params["noise"]
+        for use in ("plant", "step"):
+            self.assertNotIn("noise", model.check_params(copy.deepcopy(params), use))
+        with self.assertRaises(model.ModelError):
+            model.check_params(copy.deepcopy(params), "model")
+        del params["osc_startup_s"]
+        model.check_params(copy.deepcopy(params), "step")
+        with self.assertRaises(model.ModelError):
+            model.check_params(copy.deepcopy(params), "plant")
+
+    def test_a_key_that_is_there_is_checked_even_where_the_use_skips_it(self):
+        params = parameters()
+        params["noise"]["pfd_jitter_s"] = -1e-12
+        with self.assertRaises(model.ModelError):
+            model.check_params(params, "step")
+        params = parameters()
+        params["osc_startup_s"] = "15n"
+        with self.assertRaises(model.ModelError):
+            model.check_params(params, "step")
+
+    def test_an_unknown_use_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.check_params(parameters(), "relock")
+
+    def test_a_file_loads_for_its_use(self):
+        params = parameters()
+        del params["noise"]
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, params)
+            self.assertNotIn("noise", model.load_params(path, "plant"))
+            with self.assertRaises(model.ModelError):
+                model.load_params(path)
 
     def test_bad_values_fail(self):
         cases = {

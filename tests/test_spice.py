@@ -72,5 +72,36 @@ class Record(unittest.TestCase):
         self.assertEqual(lines[2], "levels,0.50,,,,")
 
 
+class Run(unittest.TestCase):
+    # A stand-in for ngspice that prints a value in two writes with a message between them, as ngspice's
+    # block-buffered output and unbuffered messages can do.
+    FAKE = """#!/bin/sh
+printf 'leak = -5.33'
+printf 'Note: Starting dynamic gmin stepping\\n' >&2
+printf '59e-04\\n'
+printf 'Total iterations = 10\\n'
+"""
+
+    def test_a_message_never_splits_a_printed_value(self):
+        print("a value printed around a message")
+        with tempfile.TemporaryDirectory() as top:
+            fake = Path(top) / "fake_ngspice"
+            fake.write_text(self.FAKE)
+            fake.chmod(0o755)
+            saved = spice.NGSPICE, os.environ.get("SIGNOFF_DIR")
+            spice.NGSPICE, os.environ["SIGNOFF_DIR"] = str(fake), top
+            try:
+                log = spice.run("* deck\n.control\n.endc\n.end\n", Path(top) / "run", "leak")
+            finally:
+                spice.NGSPICE = saved[0]
+                if saved[1] is None:
+                    del os.environ["SIGNOFF_DIR"]
+                else:
+                    os.environ["SIGNOFF_DIR"] = saved[1]
+            self.assertIn("leak = -5.3359e-04\n", log)
+            self.assertTrue(log.rstrip().endswith("Note: Starting dynamic gmin stepping"))
+            self.assertFalse((Path(top) / "run" / "leak.messages").exists())
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -12,7 +12,7 @@ COLD_START = 25000
 
 @cocotb.test(timeout_time=400, timeout_unit="us")
 async def cold_start_probe(dut):
-    params = model.load_params(os.environ["LOGIC_PROBE_PARAMS"])
+    params = model.load_params(os.environ["LOGIC_PROBE_PARAMS"], "plant")
     n = int(os.environ["LOGIC_PROBE_N"])
     if n not in model.N_VALUES:
         raise model.ModelError(f"N {n} is neither 25 nor 26")

@@ -148,7 +148,7 @@ def main():
         printed["vco_pn_1mhz_dbc"] = vco_phase_noise(params)
     for name, value in printed.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    print(f"bench_cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -372,17 +372,12 @@ Xclk100 ref vdd 0 div2_load
 
 # Preset
 
-# The preset's band runs are the model's too, so own_lock_band keeps them here for model_parameters.
-oscillator_runs = {}
-
-
 def own_lock_band(folder, vdd, levels):
     """The band that the oscillator alone puts nearest F_TARGET at vmid, a first guess of vint for
-    F_TARGET in it, and Kvp there."""
+    F_TARGET in it, Kvp there, and the band runs, which serve the model's parameters too."""
     found = characterise.oscillator_part(folder, vdd, levels)
-    oscillator_runs.update(found)
     band, vint = found["lock"][N]
-    return band, vint, found["kvp_hz_per_v"][str(band)]
+    return band, vint, found["kvp_hz_per_v"][str(band)], found
 
 
 def tuning_fit(folder, vdd, levels, band, centre):
@@ -421,11 +416,11 @@ def lock_point(folder, vdd, levels, band, fit, offset):
     return vint, kvi, fit[1]
 
 
-def model_parameters(folder, corner, vdd, temp, use="step"):
+def model_parameters(folder, corner, vdd, temp, use="step", oscillator=None):
     """The loop model's parameters for use, measured on the blocks at this corner, with the preset's
-    band runs if it has made them."""
+    band runs where they are given."""
     try:
-        return characterise.measure(folder, corner, vdd, temp, use, oscillator_runs or None)
+        return characterise.measure(folder, corner, vdd, temp, use, oscillator)
     except (model.ModelError, spice.SimulationError) as error:
         raise measure.MeasureError(f"loop model parameters: {error}") from None
 
@@ -647,7 +642,7 @@ def main():
 
     # find the preset with the oscillator alone
     levels = characterise.bias_levels(folder, vdd)
-    band, guess, kvp = own_lock_band(folder / "preset", vdd, levels)
+    band, guess, kvp, band_runs = own_lock_band(folder / "preset", vdd, levels)
     fit = tuning_fit(folder / "preset", vdd, levels, band, guess)
     vint, _ = solve_fit(fit, F_TARGET)
 
@@ -668,7 +663,7 @@ def main():
     # measure the blocks for the loop model while it runs
     params, missing = None, None
     try:
-        params = model_parameters(folder / "model", corner, vdd, temp)
+        params = model_parameters(folder / "model", corner, vdd, temp, oscillator=band_runs)
         (folder / "model" / "params.json").write_text(json.dumps(params, indent=1))
         model_tau = model_time_constant(params, band)
     except measure.MeasureError as error:

@@ -128,7 +128,7 @@ class Measurement(threading.Thread):
 
 def preset(folder, vdd, levels):
     """Band, lock vint, Kvp and the oscillator over vint's window, as the loop bench finds them."""
-    band, guess, kvp = loop.own_lock_band(folder / "preset", vdd, levels)
+    band, guess, kvp, _ = loop.own_lock_band(folder / "preset", vdd, levels)
     fit = loop.tuning_fit(folder / "preset", vdd, levels, band, guess)
     vint, _ = loop.solve_fit(fit, loop.F_TARGET)
     frequency, offset, _, _ = loop.open_run(folder / "open", vdd, band, vint, levels.vcm)

@@ -2,15 +2,14 @@
 .subckt lf vprop vint vcm vss
 
 * proportional branch
-* Cut Rp below the plan's 30 kohm, with CPP's reference raised 1.75 times in BIAS. The drawn CPP delivers
-* only 0.71 to 0.79 of its held current per second of phase error, and its noise power, which its replica
-* branch sets, grows only as about the square root of its current. The delivered current times Rp is then
-* 3.2 V at every corner, near the plan's 3 V, while the pumps' jitter falls. Raising Rp alone made the
-* jitter worse.
-XRp vprop vcm vss rppd w=1u l=95.65u b=0 $ 24.7 kohm at tt, 95.65 squares of 260 ohm/sq with the two heads
+* Size Rp for the charge that CPP delivers with the phase error held for a few cycles, about its held
+* current per second of error, since the loop's bandwidth is a 40 to 50 cycle period. CPP's reference is
+* raised 1.75 times in BIAS and Rp cut to match, because CPP's noise power, which its replica branch sets,
+* grows only as about the square root of its current. Raising Rp alone made the jitter worse.
+XRp vprop vcm vss rppd w=1u l=72.7u b=0 $ 18.8 kohm at tt, 72.7 squares of 258 ohm/sq with the two heads
 * The oscillator's varactor pair puts 0.18 to 0.20 pF on vprop, the 200 um of wire from the pumps and to
 * the oscillator 20 fF, the pump output 19 fF and the resistor 10 fF, so vprop holds about 0.35 pF in all
-* with this capacitor, and the ripple pole is near 17 MHz at tt.
+* with this capacitor, and the ripple pole is near 24 MHz at tt.
 XCp vprop vcm cap_cmim w=8.85u l=8.85u
 
 * integral capacitor, 25 plates of 2.0 pF

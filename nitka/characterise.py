@@ -528,40 +528,22 @@ def divider_release(folder, vdd, n=N_VALUES[0]):
 
 # Pump charge through the PFD
 
-PULSE_OFFSETS = (-30e-12, 30e-12)
-PULSE_REPEATS = 2
 SOURCE_OHMS = 1e3
 PFD_ENABLE = 0.1e-9
 FIRST_FALL = 0.5e-9
 PRE_PULSE = 0.5e-9
 PULSE_MAX_STEP = 100e-12
 OFFSET_POINTS = (-5e-12, 10e-12)
-# CPI's charge a cycle creeps at every point (at tt by -0.02 fC a cycle at -5 ps and +0.06 fC a cycle at
-# +10 ps, still after 24 cycles), so the null follows the middle of the counted cycles, by -0.06 ps a
-# cycle at tt. The charge and the error at the PFD also alternate with DIV2's loads (by up to 0.7 ps at
-# slow), so an even number of cycles is counted. Cycles 12 and 13 of each point keep the middle of
-# cycles 9 to 16, and moved the null by -0.04, -0.015 and +0.023 ps at tt, slow and fast, and by -0.07 and
-# -0.11 ps at tt and fast at 125 C. That is under a third of its own scatter: at tt and 125 C a mark-to-fb
-# delay 0.06 ps longer moved the null of cycles 9 to 16 from 0.87 to 1.26 ps. The relock row at slow
-# moves by one reference cycle for about 0.04 ps.
-OFFSET_CYCLES = 13
+# CPI's charge a cycle takes tens of cycles to settle after the error steps, and longer at slow. Held at
+# each point, CPI's gain peaks at 451 uA by cycles 28 and 29 at tt and at 351 uA by cycles 48 and 49 at
+# slow, where cycles 12 and 13 give 390 and 302 uA. Cycles 35 and 36 give 447 and 343 uA, within 3% of
+# those peaks, and CPP is within 2% of its own. The null follows CPI as it settles, so it too depends on
+# the count. The charge and the error at the PFD also alternate with DIV2's loads (by up to 0.7 ps at
+# slow), so an even number of cycles is counted.
+OFFSET_CYCLES = 36
 OFFSET_COUNTED = 2
 FB_DRIVER_DELAY = 150e-12
 DELAY_CYCLES = 2
-
-
-def clock_driver(name, vdd, transitions):
-    """A clock from a source with real edges through two kit inverters."""
-    points = [(0.0, vdd)]
-    for time, high in transitions:
-        before, after = (0.0, vdd) if high else (vdd, 0.0)
-        points += [(time - EDGE / 2, before), (time + EDGE / 2, after)]
-    wave = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-    return f"""V{name}_source {name}_source 0 PWL({wave})
-R{name}_source {name}_source {name}_in {SOURCE_OHMS:g}
-X{name}_1 {name}_b {name}_in vdd 0 sg13g2_inv_1
-X{name}_2 {name} {name}_b vdd 0 sg13g2_inv_4
-"""
 
 
 def pulse_schedule(offsets):
@@ -578,11 +560,6 @@ def pulse_schedule(offsets):
         ref += [(rise, True), (rise + REF_PERIOD / 2, False)]
         fb += [(rise + offset, True), (rise + REF_PERIOD / 2 + offset, False)]
     return ref, fb, rises
-
-
-def pulse_deck(vdd, levels, c_vprop, ref_edges, fb_edges, stop):
-    drivers = f"{clock_driver('ref', vdd, ref_edges)}{clock_driver('fb', vdd, fb_edges)}"
-    return pump_deck("PFD and pumps with offset edges", drivers, vdd, levels, c_vprop, stop, levels.vmid, "pulses")
 
 
 def pump_deck(title, drivers, vdd, levels, c_vprop, stop, vint, output):
@@ -651,63 +628,9 @@ def overlap(time, first, second, level, start, stop):
     return float(np.sum(np.diff(t) * (both[1:] + both[:-1]) / 2))
 
 
-def charge_slope(errors, charges):
-    """Charge per second of phase error (A) through two or more (error, charge) points.
-
-    A lagging fb (positive error) lengthens UP and must add charge, so a slope that is not positive means
-    swapped UP and DN.
-    """
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if errors.shape != charges.shape or errors.size < 2:
-        raise waves.MeasureError("need a charge for each of two errors or more")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))) or np.ptp(errors) <= 0:
-        raise waves.MeasureError("errors must be finite and differ")
-    slope = float(np.polyfit(errors, charges, 1)[0])
-    if not slope > 0:
-        raise waves.MeasureError(f"charge falls as fb lags ({slope:.3g} A)")
-    return slope
-
-
-def pump_pulses(folder, vdd, levels, c_vprop):
-    """Charge per second of phase error in each pump at the nominal code, and the PFD's on-time.
-
-    ref and fb drive the PFD PULSE_REPEATS cycles at each offset in PULSE_OFFSETS. The first cycle at each
-    offset takes up the change and is not measured. The charges into vprop and vint are counted from half a
-    period before each compared edge to half a period after it.
-    """
-    offsets = [offset for offset in PULSE_OFFSETS for _ in range(PULSE_REPEATS)]
-    ref_edges, fb_edges, rises = pulse_schedule(offsets)
-    stop = rises[-1] + REF_PERIOD / 2 + EDGE
-    print("driving the PFD and both pumps with fb at "
-          + ", ".join(f"{offset * 1e12:+.0f}" for offset in PULSE_OFFSETS) + " ps", flush=True)
-    spice.run_any_solver(pulse_deck(vdd, levels, c_vprop, ref_edges, fb_edges, stop), folder, "pulses")
-    time, wave = waves.read_wrdata(Path(folder) / "pulses.txt")
-    level = vdd / 2
-    ref = waves.crossings(time, wave["v(ref)"], level)
-    fb = waves.crossings(time, wave["v(fb)"], level)
-    errors, proportional, integral, on_times = [], [], [], []
-    for index in range(PULSE_REPEATS - 1, len(offsets), PULSE_REPEATS):
-        start, end = rises[index] - REF_PERIOD / 2, rises[index] + REF_PERIOD / 2
-        ref_edge = ref[(ref > start) & (ref < end)]
-        fb_edge = fb[(fb > start) & (fb < end)]
-        if len(ref_edge) != 1 or len(fb_edge) != 1:
-            raise waves.MeasureError(f"cycle {index} does not hold one ref and one fb edge")
-        errors.append(fb_edge[0] - ref_edge[0])
-        proportional.append(window_charge(time, wave["i(vprop_meter)"], start, end))
-        integral.append(window_charge(time, wave["i(vint_meter)"], start, end))
-        on_times.append(overlap(time, wave["v(up)"], wave["v(dn)"], level, start, end))
-    result = {"ip_gain_a": charge_slope(errors, proportional), "ii_gain_a": charge_slope(errors, integral),
-              "on_time_s": float(np.mean(on_times))}
-    print("  errors at the PFD " + ", ".join(f"{error * 1e12:+.1f}" for error in errors) + " ps: CPP "
-          f"{result['ip_gain_a'] * 1e6:.1f} uA, CPI {result['ii_gain_a'] * 1e6:.1f} uA of charge per second "
-          f"of error, on-time {result['on_time_s'] * 1e12:.0f} ps", flush=True)
-    return result
-
-
 def cycle_charges(time, wave, vdd, rises, indices):
-    """Error at the PFD and the charges into vprop and vint of each cycle in indices, each counted from
-    half a period before its rising ref edge to half a period after it."""
+    """Error at the PFD, the charges into vprop and vint and the time that UP and DN are both high, of each
+    cycle in indices, each counted from half a period before its rising ref edge to half a period after it."""
     indices = list(indices)
     if any(not 0 <= index < len(rises) for index in indices):
         raise waves.MeasureError(f"cycles {indices} lie outside the {len(rises)} scheduled")
@@ -722,26 +645,35 @@ def cycle_charges(time, wave, vdd, rises, indices):
         if len(ref_edge) != 1 or len(fb_edge) != 1:
             raise waves.MeasureError(f"cycle {index} does not hold one ref and one fb edge")
         rows.append((fb_edge[0] - ref_edge[0], window_charge(time, wave["i(vprop_meter)"], start, end),
-                     window_charge(time, wave["i(vint_meter)"], start, end)))
+                     window_charge(time, wave["i(vint_meter)"], start, end),
+                     overlap(time, wave["v(up)"], wave["v(dn)"], level, start, end)))
     return np.array(rows)
 
 
-def null_point(errors, proportional, integral):
-    """Error at which CPI's charge a cycle crosses zero, and CPP's charge a cycle there, by a line
-    through the (error, charge) points."""
+def charge_lines(errors, proportional, integral):
+    """CPI's null, CPP's charge a cycle there, and the charge per second of phase error of CPP and of CPI,
+    from a line through each pump's (error, charge a cycle) points.
+
+    Each point is a phase error held at the PFD long enough for the pumps to settle, so the slopes are the
+    gains at the loop's time scale. A lagging fb (positive error) lengthens UP and must add charge in both
+    pumps, so a slope that is not positive means swapped UP and DN. Returns (null, charge, CPP's gain,
+    CPI's gain).
+    """
     errors = np.asarray(errors, dtype=float)
     proportional = np.asarray(proportional, dtype=float)
     integral = np.asarray(integral, dtype=float)
-    if not errors.shape == proportional.shape == integral.shape or errors.size < 2:
+    if not errors.shape == proportional.shape == integral.shape or errors.ndim != 1 or errors.size < 2:
         raise waves.MeasureError("need both charges at each of two errors or more")
     values = np.concatenate((errors, proportional, integral))
     if not np.all(np.isfinite(values)) or np.ptp(errors) <= 0:
         raise waves.MeasureError("errors must be finite and differ")
+    proportional_line = np.polyfit(errors, proportional, 1)
     slope, intercept = np.polyfit(errors, integral, 1)
-    if not slope > 0:
-        raise waves.MeasureError(f"CPI's charge falls as fb lags ({slope:.3g} A)")
+    for name, gain in (("CPP", proportional_line[0]), ("CPI", slope)):
+        if not gain > 0:
+            raise waves.MeasureError(f"{name}'s charge falls as fb lags ({gain:.3g} A)")
     null = -intercept / slope
-    return float(null), float(np.polyval(np.polyfit(errors, proportional, 1), null))
+    return float(null), float(np.polyval(proportional_line, null)), float(proportional_line[0]), float(slope)
 
 
 def fb_driver(suffix="_driver"):
@@ -781,14 +713,14 @@ Rmark mark_source mark {SOURCE_OHMS:g}
     return pump_deck("PFD and pumps at the lock point", drivers, vdd, levels, c_vprop, stop, vint, "null")
 
 
-def pump_null(folder, vdd, levels, c_vprop, vint):
-    """The error at which CPI's charge a cycle is zero with vint at the lock point, and CPP's mean current
-    there.
+def pump_charges(folder, vdd, levels, c_vprop, vint):
+    """CPI's null with vint at the lock point, CPP's mean current there, each pump's charge per second of
+    phase error and the PFD's on-time, with the error held at each point.
 
-    This is where the loop settles and what it holds on vprop through Rp. The PFD runs OFFSET_CYCLES
-    cycles at each offset in OFFSET_POINTS, and the last OFFSET_COUNTED of them are counted. Note that
-    CPI's charge a cycle still creeps there, so the null depends on these counts: at tt, cycles 9 to 16 of
-    each point put it 0.3 ps above cycles 17 to 24.
+    The null is where the loop settles, and CPP's current there is what it holds on vprop through Rp. The
+    PFD runs OFFSET_CYCLES cycles at each offset in OFFSET_POINTS, and the last OFFSET_COUNTED of them are
+    counted. The gains are the slopes of each pump's charge a cycle against the error at the PFD, and the
+    on-time is the mean time that UP and DN are both high in the counted cycles.
     """
     # time the divider's output stages first, so that the offsets fall about the null
     ref_edges, fb_edges, rises = pulse_schedule([0.0] * DELAY_CYCLES)
@@ -810,13 +742,16 @@ def pump_null(folder, vdd, levels, c_vprop, vint):
     for first in range(0, len(offsets), OFFSET_CYCLES):
         counted = range(first + OFFSET_CYCLES - OFFSET_COUNTED, first + OFFSET_CYCLES)
         points.append(cycle_charges(time, wave, vdd, rises, counted).mean(axis=0))
-    errors, proportional, integral = np.array(points).T
-    null, charge = null_point(errors, proportional, integral)
-    result = {"pump_null_s": null, "ip_null_a": charge * FREF}
+    errors, proportional, integral, on_times = np.array(points).T
+    null, charge, ip_gain, ii_gain = charge_lines(errors, proportional, integral)
+    result = {"pump_null_s": null, "ip_null_a": charge * FREF, "ip_gain_a": ip_gain, "ii_gain_a": ii_gain,
+              "on_time_s": float(np.mean(on_times))}
     print("  " + ", ".join(f"{error * 1e12:+.2f} ps: CPP {qp * 1e15:+.3f} fC, CPI {qi * 1e15:+.3f} fC"
-                           for error, qp, qi in points)
+                           for error, qp, qi, _ in points)
           + f"; CPI nulls at {null * 1e12:+.2f} ps, where CPP carries {result['ip_null_a'] * 1e9:+.1f} nA",
           flush=True)
+    print(f"  CPP {ip_gain * 1e6:.1f} uA, CPI {ii_gain * 1e6:.1f} uA of charge per second of error, "
+          f"on-time {result['on_time_s'] * 1e12:.0f} ps", flush=True)
     return result
 
 
@@ -853,7 +788,7 @@ def oscillator_part(folder, vdd, levels):
 def measure(folder, corner, vdd, temp, use="model", oscillator=None):
     """The loop model's parameter set at one corner for use, every value from a run of the blocks there.
 
-    The oscillator, the filter, the PFD's pulses, the start-up and the divider are run here, the pumps'
+    The oscillator, the filter, the pumps through the PFD, the start-up and the divider are run here, the pumps'
     held currents, hold leakage and noise and the PFD's edge jitter by nitka.pumps, and the oscillator's
     noise by nitka.noise. Each run includes the corner's models and cells through $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST, and the run's temperature is the header's. oscillator is what oscillator_part gave
@@ -881,10 +816,9 @@ def measure(folder, corner, vdd, temp, use="model", oscillator=None):
 
     # filter, pumps and PFD
     passives = filter_admittance(folder, vdd, levels)
-    pulses = pump_pulses(folder, vdd, levels, c_vprop)
-    spent("filter and pump pulses")
-    null = pump_null(folder, vdd, levels, c_vprop, lock[N_VALUES[0]][1])
-    spent("pump null")
+    spent("filter")
+    through_pfd = pump_charges(folder, vdd, levels, c_vprop, lock[N_VALUES[0]][1])
+    spent("pumps through the PFD")
     currents = pumps.pump_currents(folder, vdd, levels)
     spent("pump currents")
     hold_leak = pumps.hold_leakage(folder, vdd, levels)
@@ -899,9 +833,8 @@ def measure(folder, corner, vdd, temp, use="model", oscillator=None):
         "vcm_v": levels.vcm, "vmid_v": levels.vmid, "vlo_v": levels.vlo, "vhi_v": levels.vhi,
         "bands": oscillator["bands"], "kvp_hz_per_v": dict(oscillator["kvp_hz_per_v"]),
         **{key: [float(value) for value in currents[key]] for key in ("ip_up_a", "ip_dn_a", "ii_up_a", "ii_dn_a")},
-        "ip_gain_a": pulses["ip_gain_a"], "ii_gain_a": pulses["ii_gain_a"],
+        **{key: through_pfd[key] for key in ("ip_gain_a", "ii_gain_a", "on_time_s", "pump_null_s", "ip_null_a")},
         "rp_ohm": passives["rp_ohm"], "cp_f": cp, "ci_f": passives["ci_f"],
-        "on_time_s": pulses["on_time_s"], "pump_null_s": null["pump_null_s"], "ip_null_a": null["ip_null_a"],
         "hold_leak_a": float(hold_leak),
     }
 

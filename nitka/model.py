@@ -65,9 +65,9 @@ def load_params(path, use="model"):
     | kvp_hz_per_v | dict | {"<code>": Kvp}; a band without one takes the nearest code's |
     | ip_up_a, ip_dn_a | list of 16 | CPP UP and DN current for icp = 0..15 |
     | ii_up_a, ii_dn_a | list of 16 | CPI UP and DN current for icp = 0..15 |
-    | ip_gain_a, ii_gain_a | float | charge per second of phase error that CPP and CPI deliver through the PFD at icp = 7 |
+    | ip_gain_a, ii_gain_a | float | charge per second of phase error that CPP and CPI deliver at icp = 7, the error held until they settle |
     | rp_ohm, cp_f, ci_f | float | Rp, every capacitance on vprop, Ci |
-    | on_time_s | float | time both pumps are on in a cycle at zero phase error |
+    | on_time_s | float | time both pumps are on in a cycle, the error held near the null |
     | pump_null_s | float | phase error at which CPI's charge a cycle is zero at icp = 7 and the lock vint (fb lagging if > 0) |
     | ip_null_a | float | CPP's mean current at that error, positive raises vprop |
     | hold_leak_a | float | current into vint while held, positive raises vint |
@@ -233,14 +233,14 @@ def lock_vint(params, band, n):
 def pulse_currents(params, icp):
     """UP and DN currents of CPP and CPI in the PFD's pulses at code icp.
 
-    A pulse as short as the PFD's on-time carries less charge per second of width than the held current,
-    because the switches and the source nodes are still settling when it ends (CPP: 85 uA against 102 uA
-    held at tt). Each pump therefore delivers, at icp = 7, the charge per second of phase error measured
-    through the PFD, and the other codes follow the held currents' ratio to code 7. UP and DN are taken as
-    matched in the pulses, since a held DN current of CPP alone is not what it carries in a pulse (its dump
-    buffer cannot take the whole UP current). Their mismatch at the lock point is carried instead by a steady
-    current in each pump while the PFD runs, so that CPI nulls at pump_null_s and CPP holds vprop
-    Rp ip_null_a off vcm there.
+    The charge that a pulse as short as the PFD's on-time carries per second of width is not the held
+    current, and CPI's takes tens of cycles to settle after the error changes. Each pump therefore delivers,
+    at icp = 7, the charge per second of phase error measured with the error held at the PFD until both
+    pumps settle, which is what the loop sees at its own bandwidth, and the other codes follow the held
+    currents' ratio to code 7. UP and DN are taken as matched in the pulses, since a held DN current of CPP
+    alone is not what it carries in a pulse (its dump buffer cannot take the whole UP current). Their
+    mismatch at the lock point is carried instead by a steady current in each pump while the PFD runs, so
+    that CPI nulls at pump_null_s and CPP holds vprop Rp ip_null_a off vcm there.
     """
     if not 0 <= icp < CODES:
         raise ModelError(f"icp code {icp} does not exist")

@@ -130,53 +130,57 @@ class Charges(unittest.TestCase):
         self.assertAlmostEqual(characterise.overlap(time, up, dn, 0.6, 0, 5e-9) / 0.42e-9, 1.0, delta=0.001)
         self.assertAlmostEqual(characterise.overlap(time, dn, up, 0.6, 0, 5e-9) / 0.42e-9, 1.0, delta=0.001)
 
-    def test_charge_slope_known_answer_and_order(self):
-        errors = [-22e-12, 38e-12]
-        charges = [-22e-12 * 85e-6 + 1e-16, 38e-12 * 85e-6 + 1e-16]
-        self.assertAlmostEqual(characterise.charge_slope(errors, charges) / 85e-6, 1.0, places=9)
-        self.assertAlmostEqual(characterise.charge_slope(errors[::-1], charges[::-1]) / 85e-6, 1.0, places=9)
 
-    def test_swapped_pumps_and_bad_input_fail(self):
-        with self.assertRaises(MeasureError):
-            characterise.charge_slope([-30e-12, 30e-12], [3e-15, -3e-15])
-        for errors, charges in (([1e-12], [1e-15]), ([1e-12, 1e-12], [1e-15, 2e-15]),
-                                ([1e-12, float("nan")], [1e-15, 2e-15])):
-            with self.subTest(errors=errors), self.assertRaises(MeasureError):
-                characterise.charge_slope(errors, charges)
+class Lines(unittest.TestCase):
+    ERRORS = [2e-12, 12e-12]
+    PROPORTIONAL = [-0.2e-15 + 180e-6 * (error - 5e-12) for error in ERRORS]
+    INTEGRAL = [450e-6 * (error - 5e-12) for error in ERRORS]
 
-
-class Null(unittest.TestCase):
-    def test_known_null_in_both_orders(self):
-        errors = [2e-12, 12e-12]
-        integral = [0.4e-3 * (error - 5e-12) for error in errors]
-        proportional = [-0.2e-15 + 0.15e-3 * (error - 5e-12) for error in errors]
+    def test_known_null_charge_and_gains_in_both_orders(self):
         for order in (slice(None), slice(None, None, -1)):
-            null, charge = characterise.null_point(np.array(errors)[order], np.array(proportional)[order],
-                                                   np.array(integral)[order])
-            self.assertAlmostEqual(null / 5e-12, 1.0, places=9)
-            self.assertAlmostEqual(charge / -0.2e-15, 1.0, places=9)
+            found = characterise.charge_lines(np.array(self.ERRORS)[order], np.array(self.PROPORTIONAL)[order],
+                                              np.array(self.INTEGRAL)[order])
+            with self.subTest(order=order):
+                for value, expected in zip(found, (5e-12, -0.2e-15, 180e-6, 450e-6)):
+                    self.assertAlmostEqual(value / expected, 1.0, places=9)
+
+    def test_gains_of_three_points_on_a_line(self):
+        errors = [-5e-12, 2e-12, 10e-12]
+        _, _, ip_gain, ii_gain = characterise.charge_lines(
+            errors, [1e-16 + 140e-6 * error for error in errors], [-2e-16 + 350e-6 * error for error in errors])
+        self.assertAlmostEqual(ip_gain / 140e-6, 1.0, places=9)
+        self.assertAlmostEqual(ii_gain / 350e-6, 1.0, places=9)
 
     def test_a_lagging_null(self):
-        null, _ = characterise.null_point([-10e-12, 0.0], [0.0, 0.0], [-2e-15, 2e-15])
+        null, _, _, _ = characterise.charge_lines([-10e-12, 0.0], [-1e-15, 1e-15], [-2e-15, 2e-15])
         self.assertAlmostEqual(null / -5e-12, 1.0, places=9)
 
-    def test_swapped_pumps_and_bad_input_fail(self):
-        cases = [([0.0, 10e-12], [0.0, 0.0], [2e-15, -2e-15]),
-                 ([5e-12, 5e-12], [0.0, 0.0], [0.0, 1e-15]),
+    def test_a_falling_slope_fails_in_either_pump(self):
+        rising, falling = [-2e-15, 2e-15], [2e-15, -2e-15]
+        for proportional, integral in ((rising, falling), (falling, rising), ([1e-15, 1e-15], rising)):
+            with self.subTest(proportional=proportional, integral=integral), self.assertRaises(MeasureError):
+                characterise.charge_lines([0.0, 10e-12], proportional, integral)
+
+    def test_missing_and_garbled_points_fail(self):
+        cases = [([5e-12, 5e-12], [0.0, 1e-15], [0.0, 1e-15]),
                  ([0.0], [0.0], [0.0]),
                  ([0.0, 10e-12], [0.0], [0.0, 1e-15]),
-                 ([0.0, float("nan")], [0.0, 0.0], [0.0, 1e-15])]
+                 ([0.0, 10e-12], [0.0, 1e-15], [0.0, 1e-15, 2e-15]),
+                 ([0.0, float("nan")], [0.0, 1e-15], [0.0, 1e-15]),
+                 ([0.0, 10e-12], [0.0, float("nan")], [0.0, 1e-15]),
+                 ([0.0, 10e-12], [0.0, 1e-15], [float("inf"), 1e-15])]
         for errors, proportional, integral in cases:
-            with self.subTest(errors=errors), self.assertRaises(MeasureError):
-                characterise.null_point(errors, proportional, integral)
+            with self.subTest(errors=errors, proportional=proportional, integral=integral):
+                with self.assertRaises(MeasureError):
+                    characterise.charge_lines(errors, proportional, integral)
 
 
 class CycleCharges(unittest.TestCase):
     VDD = 1.2
 
     def clocks(self, offsets):
-        """ref and fb as ramps of 20 ps through the schedule's edges, fb offset by one value a cycle, and
-        steady currents into vprop and vint."""
+        """ref and fb as ramps of 20 ps through the schedule's edges, fb offset by one value a cycle, UP and
+        DN overlapping by 370 ps less 10 ps a cycle, and steady currents into vprop and vint."""
         ref_edges, fb_edges, rises = characterise.pulse_schedule(offsets)
         time = np.arange(0.0, rises[-1] + characterise.REF_PERIOD, 1e-12)
 
@@ -186,7 +190,11 @@ class CycleCharges(unittest.TestCase):
                 ramp = np.clip((time - edge + 10e-12) / 20e-12, 0.0, 1.0)
                 level = np.where(time >= edge - 10e-12, self.VDD * (ramp if high else 1 - ramp), level)
             return level
-        return time, {"v(ref)": wave(ref_edges), "v(fb)": wave(fb_edges),
+        up, dn = np.zeros_like(time), np.zeros_like(time)
+        for index, rise in enumerate(rises):
+            up = np.where((time > rise) & (time < rise + 400e-12), self.VDD, up)
+            dn = np.where((time > rise + (30 + 10 * index) * 1e-12) & (time < rise + 400e-12), self.VDD, dn)
+        return time, {"v(ref)": wave(ref_edges), "v(fb)": wave(fb_edges), "v(up)": up, "v(dn)": dn,
                       "i(vprop_meter)": np.full_like(time, 2e-6), "i(vint_meter)": np.full_like(time, -1e-6)}, rises
 
     def test_known_errors_and_charges_in_either_order(self):
@@ -199,6 +207,7 @@ class CycleCharges(unittest.TestCase):
                     self.assertAlmostEqual(row[0] * 1e12, offsets[index] * 1e12, delta=0.01)
                     self.assertAlmostEqual(row[1] / (2e-6 * characterise.REF_PERIOD), 1.0, places=3)
                     self.assertAlmostEqual(row[2] / (-1e-6 * characterise.REF_PERIOD), 1.0, places=3)
+                    self.assertAlmostEqual(row[3] * 1e12, 370.0 - 10 * index, delta=2.0)
 
     def test_a_cycle_without_one_fb_edge_or_outside_the_schedule_fails(self):
         time, wave, rises = self.clocks([0.0, 0.0])

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop: settling run and transistor run"""
+"""Closed loop: settling run, transistor run and phase transfer"""
 
 import json
 import math
@@ -13,7 +13,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from nitka import characterise, measure, model, spice  # noqa: E402
+import logic  # noqa: E402
 
 N = 25
 F_TARGET = 5.0e9
@@ -61,6 +63,17 @@ START_TOLERANCE = 5e-3
 # because the settling run's cycle-to-cycle scatter of 0.5 to 1 ps is as large as its slow tail.
 TAU_SPREAD = 0.05
 SIGN_CYCLES = 3
+
+# transfer runs
+# The modulation's period is 40 reference cycles. It rises over the first period, the loop settles over
+# the second, and the fit takes the next two.
+TRANSFER_FREQUENCY = 5e6
+TRANSFER_AMPLITUDE = 20e-12
+TRANSFER_RAMP = 40
+TRANSFER_SETTLE = 40
+TRANSFER_FIT = 80
+TRANSFER_CYCLES = TRANSFER_RAMP + TRANSFER_SETTLE + TRANSFER_FIT
+TRANSFER_STDERR_DB = 0.2
 
 PARENTS = """.include sg13g2_stdcell.spice
 .include models/coil.sp
@@ -221,6 +234,96 @@ def agreement(measured, modelled):
     return float(np.max(np.abs(measured - modelled)) / abs(measured[0]))
 
 
+def modulation(count, amplitude=TRANSFER_AMPLITUDE, frequency=TRANSFER_FREQUENCY, ramp=TRANSFER_RAMP):
+    """Shift of each of count ref edges (later if positive), a sine whose amplitude rises as a raised
+    cosine over the first ramp edges."""
+    index = np.arange(count)
+    weight = np.where(index < ramp, 0.5 * (1 - np.cos(np.pi * index / ramp)), 1.0)
+    return amplitude * weight * np.sin(2 * np.pi * frequency * T_REF * index)
+
+
+def scheduled_phases(edges, schedule):
+    """Each edge's time less its scheduled time, where exactly one edge lies within half a reference period
+    of every scheduled edge."""
+    edges = np.asarray(edges, dtype=float)
+    schedule = np.asarray(schedule, dtype=float)
+    if edges.ndim != 1 or schedule.ndim != 1 or len(schedule) < 2:
+        raise measure.MeasureError("no edges or no schedule to compare them with")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(schedule))):
+        raise measure.MeasureError("an edge or a scheduled time is not finite")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(schedule) <= 0):
+        raise measure.MeasureError("edges or scheduled times out of order")
+    first = np.searchsorted(edges, schedule - T_REF / 2)
+    count = np.searchsorted(edges, schedule + T_REF / 2) - first
+    if np.any(count != 1):
+        raise measure.MeasureError(f"{np.sum(count == 0)} scheduled edges have no edge near them and "
+                                   f"{np.sum(count > 1)} have more than one")
+    return edges[first] - schedule
+
+
+def sine_fit(times, phases, frequency):
+    """Least-squares fit of phases to a sine and a cosine at frequency, an offset and a slope.
+
+    Returns the phasor (the sine's part real, the cosine's imaginary) and the covariance of its two parts
+    from the scatter about the fit.
+    """
+    times = np.asarray(times, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if times.ndim != 1 or times.shape != phases.shape:
+        raise measure.MeasureError("the times and phases to fit differ in length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(phases))) or np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("the phases to fit hold a value that is not finite or a time out of order")
+    if len(times) < 8 or times[-1] - times[0] < 0.5 / frequency:
+        raise measure.MeasureError(f"{len(times)} edges over {(times[-1] - times[0]) * frequency:.2f} "
+                                   "periods are too few to fit a sine to")
+    angle = 2 * np.pi * frequency * times
+    basis = np.column_stack((np.sin(angle), np.cos(angle), np.ones_like(times), times - times.mean()))
+    solution = np.linalg.lstsq(basis, phases, rcond=None)[0]
+    scatter = np.sum((basis @ solution - phases) ** 2) / (len(times) - basis.shape[1])
+    try:
+        covariance = scatter * np.linalg.inv(basis.T @ basis)[:2, :2]
+    except np.linalg.LinAlgError:
+        raise measure.MeasureError("the sine fit is singular") from None
+    return complex(solution[0], solution[1]), covariance
+
+
+def magnitude_spread(phasor, covariance):
+    """Standard error of the phasor's magnitude over its magnitude."""
+    magnitude = abs(phasor)
+    if magnitude == 0:
+        return math.inf
+    gradient = np.array([phasor.real, phasor.imag]) / magnitude
+    return float(np.sqrt(max(gradient @ covariance @ gradient, 0.0)) / magnitude)
+
+
+def transfer(times, ref_phases, fb_phases, frequency=TRANSFER_FREQUENCY, limit=TRANSFER_STDERR_DB):
+    """fb's fitted sine over ref's at frequency, as gain (dB), phase (degrees, negative where fb lags) and
+    the gain's standard error (dB), which must not exceed limit."""
+    ref_phases = np.asarray(ref_phases, dtype=float)
+    fb_phases = np.asarray(fb_phases, dtype=float)
+    if ref_phases.shape != fb_phases.shape:
+        raise measure.MeasureError("ref and fb hold different numbers of edges")
+    ref, ref_covariance = sine_fit(times, ref_phases, frequency)
+    fb, fb_covariance = sine_fit(times, fb_phases, frequency)
+    spread = math.hypot(magnitude_spread(ref, ref_covariance), magnitude_spread(fb, fb_covariance))
+    stderr = 20 / math.log(10) * spread
+    if not math.isfinite(stderr) or stderr > limit:
+        raise measure.MeasureError(f"the transfer's standard error is {stderr:.3g} dB, more than the "
+                                   f"{limit:g} dB of a measured transfer")
+    ratio = fb / ref
+    return 20 * math.log10(abs(ratio)), math.degrees(np.angle(ratio)), stderr
+
+
+def worse_transfer(gains):
+    """The higher of the transfers at every N, a dict of dB by N."""
+    if set(gains) != set(model.N_VALUES):
+        raise measure.MeasureError(f"transfers at N {sorted(gains)}, need {list(model.N_VALUES)}")
+    values = [float(gains[n]) for n in model.N_VALUES]
+    if not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError("a transfer is not finite")
+    return max(values)
+
+
 def iterations(log):
     """Newton iterations of the transients, from ngspice's rusage."""
     return run_usage(log)["iterations"]
@@ -254,10 +357,10 @@ def ref_pwl(edges, stop, vdd, edge=50e-12):
     return " ".join(f"{time:.7e} {value:g}" for time, value in points if time < stop)
 
 
-def controls(vdd, release, pumps):
+def controls(vdd, release, pumps, icp=ICP_CODE):
     """Static controls, with div_run and, if pumps, pump_en raised at release."""
     enable = f"PWL(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd})"
-    return f"""{bits(ICP_CODE, 4, 'icp', vdd)}
+    return f"""{bits(icp, 4, 'icp', vdd)}
 Vrst rst 0 0
 Vnsel nsel 0 0
 Vpre0 pre0 0 0
@@ -323,7 +426,7 @@ Vout_en out_en 0 {vdd}
 SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(vint)", "v(vprop)"]
 
 
-def settle_deck(vdd, vint, vcm, ref_edges, release, stop, oscillator, pumps=True):
+def settle_deck(vdd, vint, vcm, ref_edges, release, stop, oscillator, pumps=True, icp=ICP_CODE):
     parameters = " ".join(f"{name}={value:.10g}" for name, value in oscillator.items())
     return f"""* settling run with a behavioural oscillator and divider
 {spice.includes()}.include sg13g2_stdcell.spice
@@ -362,7 +465,7 @@ Xw_vint vint 0 cparasitic c=20f
 Xfb100 fb vdd 0 div2_load
 Xclk100 ref vdd 0 div2_load
 
-{controls(vdd, release, pumps)}
+{controls(vdd, release, pumps, icp)}
 .ic v(vint)={vint} v(vprop)={vcm}
 .options method=trap klu minbreak=1e-13
 .tran {STEP_MAX:.0e} {stop:.4e} 0 {SETTLE_STEP_MAX:.0e}
@@ -448,14 +551,14 @@ class Run(threading.Thread):
         return self.log
 
 
-def compared_edges(time, fb, vdd, after, cycles, scale=1.0):
-    """Ref edges STEP ahead of the first fb edge after the PFD is enabled, that edge's time
+def compared_edges(time, fb, vdd, after, cycles, scale=1.0, lead=STEP):
+    """Ref edges lead ahead of the first fb edge after the PFD is enabled, that edge's time
     multiplied by scale."""
     edges = measure.crossings(time, fb, vdd / 2)
     edges = edges[edges > after]
     if len(edges) == 0:
         raise measure.MeasureError("the divider gave no edge after its release")
-    return [edges[0] * scale - STEP + index * T_REF for index in range(cycles)]
+    return [edges[0] * scale - lead + index * T_REF for index in range(cycles)]
 
 
 def timing():
@@ -549,6 +652,104 @@ def transistor_run(folder, vdd, band, vint, vcm, vprop, compared, start=None):
               folder, "loop")
     run.start()
     return run
+
+
+def calibration(params_path, folder):
+    """Band and icp that CTRL's cold start keeps at each N, run against the model."""
+    chosen = {}
+    for n in model.N_VALUES:
+        result = logic.coldstart(params_path, n, folder / f"coldstart_{n}")
+        chosen[n] = (int(result["band"]), int(result["icp"]))
+        print(f"cold start at N {n}: band {chosen[n][0]}, icp {chosen[n][1]}, locked after "
+              f"{result['coldstart_us']:.1f} us", flush=True)
+    return chosen
+
+
+def transfer_oscillator(params, n, band, vdd, vcm):
+    """The behavioural oscillator at the parameter set's lock point of band at N n."""
+    vint = model.lock_vint(params, band, n)
+    # The parameter set holds each band as straight segments between its points, so the curve has no
+    # square term.
+    return {"ratio": n, "f0": n * params["fref_hz"], "vi0": vint, "vp0": vcm,
+            "ki1": model.kvi(params, band, vint), "ki2": 0.0, "kp1": model.kvp(params, band), "kp2": 0.0,
+            "high": vdd}
+
+
+def transfer_run(folder, vdd, vcm, params, n, band, icp):
+    """Open run for the fb edges, then the settling run's deck with ref's edges on them and modulated,
+    and the transfer fitted to both edges' phases."""
+    folder = Path(folder)
+    oscillator = transfer_oscillator(params, n, band, vdd, vcm)
+    vint = oscillator["vi0"]
+    nominal, release, enabled = timing()
+
+    # find the fb edges with the pumps off
+    stop = enabled + T_REF + 1.5e-9
+    deck = settle_deck(vdd, vint, vcm, nominal, release, stop, oscillator, pumps=False, icp=icp)
+    open_log = spice.run_any_solver(deck, folder, "open")
+    time, wave = measure.read_wrdata(folder / "settle.txt")
+    schedule = np.array(compared_edges(time, wave["v(fb)"], vdd, enabled + 1e-9, TRANSFER_CYCLES, lead=0.0))
+
+    # run the closed loop with ref modulated
+    edges = schedule + modulation(TRANSFER_CYCLES)
+    stop = schedule[-1] + T_REF / 2
+    print(f"transfer run at N {n}, band {band}, icp {icp}: {TRANSFER_CYCLES} reference cycles, "
+          f"{TRANSFER_RAMP} raising the modulation, {TRANSFER_SETTLE} settling, {TRANSFER_FIT} fitted", flush=True)
+    deck = settle_deck(vdd, vint, vcm, nominal + list(edges), release, stop, oscillator, icp=icp)
+    log = spice.run_any_solver(deck, folder, "closed")
+
+    # fit both edges' phases against the schedule
+    time, wave = measure.read_wrdata(folder / "settle.txt")
+    check_start(wave["v(vint)"], vint)
+    ref = scheduled_phases(measure.crossings(time, wave["v(ref)"], vdd / 2), schedule)
+    fb = scheduled_phases(measure.crossings(time, wave["v(fb)"], vdd / 2), schedule)
+    with open(folder / "transfer.csv", "w") as table:
+        table.write("cycle,time_ns,ref_ps,fb_ps\n")
+        for index, (time_s, ref_s, fb_s) in enumerate(zip(schedule, ref, fb)):
+            table.write(f"{index},{time_s * 1e9:.4f},{ref_s * 1e12:.3f},{fb_s * 1e12:.3f}\n")
+    fit = slice(TRANSFER_CYCLES - TRANSFER_FIT, None)
+    gain, phase, stderr = transfer(schedule[fit], ref[fit], fb[fit])
+    cpu = analysis_seconds(open_log) + analysis_seconds(log)
+    modelled = model.closed_loop(params, n, band, icp, TRANSFER_FREQUENCY)
+    print(f"transfer at N {n}: {gain:.3f} dB (standard error {stderr:.3f} dB), {phase:.1f} degrees; the model "
+          f"gives {20 * math.log10(abs(modelled)):.3f} dB, {math.degrees(np.angle(modelled)):.1f} degrees "
+          f"({cpu:.0f} CPU-s)", flush=True)
+    return {f"transfer_5mhz_db_{n}": gain, f"transfer_5mhz_deg_{n}": phase,
+            f"transfer_5mhz_stderr_db_{n}": stderr, f"transfer_cycles_{n}": len(fb), f"transfer_cpu_s_{n}": cpu}
+
+
+class TransferRuns(threading.Thread):
+    """The transfer runs at every N, one after another."""
+
+    def __init__(self, folder, vdd, vcm, params, chosen):
+        super().__init__(name="transfer")
+        self.folder, self.vdd, self.vcm, self.params, self.chosen = Path(folder), vdd, vcm, params, chosen
+        self.figures, self.errors = {}, {}
+
+    def run(self):
+        for n, (band, icp) in self.chosen.items():
+            try:
+                self.figures.update(transfer_run(self.folder / f"transfer_{n}", self.vdd, self.vcm, self.params,
+                                                 n, band, icp))
+            except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+                self.errors[n] = error
+                print(f"transfer at N {n} not measured: {error}", flush=True)
+
+
+def transfer_figures(chosen, runs):
+    """Band, icp and the transfer runs' figures at every N, and the higher transfer; the reason for any
+    figure not measured."""
+    figures, lost = {}, []
+    for n, (band, icp) in chosen.items():
+        figures.update({f"transfer_band_{n}": band, f"transfer_icp_{n}": icp})
+    figures.update(runs.figures)
+    lost += [f"N {n}: {error}" for n, error in runs.errors.items()]
+    gains = {n: figures[f"transfer_5mhz_db_{n}"] for n in model.N_VALUES if f"transfer_5mhz_db_{n}" in figures}
+    try:
+        figures["transfer_5mhz_db"] = worse_transfer(gains)
+    except measure.MeasureError as error:
+        lost.append(str(error))
+    return figures, lost
 
 
 # Figures
@@ -662,9 +863,10 @@ def main():
 
     # measure the blocks for the loop model while it runs
     params, missing = None, None
+    params_path = folder / "model" / "params.json"
     try:
-        params = model_parameters(folder / "model", corner, vdd, temp, oscillator=band_runs)
-        (folder / "model" / "params.json").write_text(json.dumps(params, indent=1))
+        params = model_parameters(folder / "model", corner, vdd, temp, use="plant", oscillator=band_runs)
+        params_path.write_text(json.dumps(params, indent=1))
         model_tau = model_time_constant(params, band)
     except measure.MeasureError as error:
         missing = error
@@ -678,11 +880,30 @@ def main():
         print(f"the model's slow time constant is {model_tau * 1e9:.0f} ns, so the settling run lasts "
               f"{cycles} reference cycles", flush=True)
         settle, settle_first = settle_run(folder / "settle", vdd, trimmed, levels.vcm, oscillator, cycles)
+
+    # calibrate by CTRL around the model while the runs go
+    chosen, transfer_lost = None, []
+    if params is not None:
+        try:
+            chosen = calibration(params_path, folder)
+        except (logic.BenchError, OSError, ValueError, KeyError) as error:
+            transfer_lost.append(f"no cold start: {error}")
+            print(f"transfer runs not run: {error}", flush=True)
+    else:
+        transfer_lost.append("no parameter set")
+
+    # The transfer runs follow the transistor run, one after another, so that no more than two runs share
+    # the machine beside the settling run.
+    transistor_log = transistor.result()
+    print("transistor run done", flush=True)
+    transfers = None
+    if chosen is not None:
+        transfers = TransferRuns(folder, vdd, levels.vcm, params, chosen)
+        transfers.start()
+    if missing is None:
         settle_log = settle.result()
         print("settling run done", flush=True)
         figures.update(settle_figures(folder, vdd, trimmed, settle_first, settle_log, cycles))
-    transistor_log = transistor.result()
-    print("transistor run done", flush=True)
     more, errors, rows = transistor_figures(folder, vdd, levels.vcm, compared[0], transistor_log)
     figures.update(more)
 
@@ -695,23 +916,37 @@ def main():
             figures["tau_gap_pct"] = abs(figures["tail_tau_ns"] / figures["model_tau_ns"] - 1) * 100
     write_transistor_table(folder, rows, modelled)
 
+    # transfer at 5 MHz
+    if transfers is not None:
+        transfers.join()
+        print("transfer runs done", flush=True)
+        more, lost = transfer_figures(chosen, transfers)
+        figures.update(more)
+        transfer_lost += lost
+
     figures.update({"band": band, "kvp_mhz_per_v": kvp / 1e6, "kvi_mhz_per_v": kvi / 1e6,
                     "deck_offset_mhz": deck_offset / 1e6, "vint_preset_v": vint, "vint_trimmed_v": trimmed,
                     "bench_cpu_s": spice.cpu_seconds()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    failures = []
     if missing is not None:
         lost = "the settling run" if params is not None else "the settling run and agreement_pct"
-        raise measure.MeasureError(f"{lost} not measured: {missing}")
+        failures.append(f"{lost} not measured: {missing}")
     # A settling run whose tail holds no time constant leaves tau_gap_pct unprinted, so that its row
     # fails while the lock rows keep the run's other figures.
-    if "tail_tau_ns" not in figures:
+    elif "tail_tau_ns" not in figures:
         print("tau_gap_pct not measured: the settling run's tail gave no slow time constant that it holds", flush=True)
+    if transfer_lost:
+        failures.append(f"the transfer at 5 MHz not measured: {'; '.join(transfer_lost)}")
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, model.ModelError, KeyError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, model.ModelError, logic.BenchError, KeyError,
+            OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,11 +2,15 @@
 
 import importlib.util
 import math
+import os
+import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
+from nitka import model
 from nitka.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -366,6 +370,160 @@ class Start(unittest.TestCase):
         for vint, start in (([0.5112, 0.52], 0.85), ([0.85], 0.35), ([], 0.35), ([math.nan], 0.35)):
             with self.assertRaises(MeasureError):
                 loop.check_start(vint, start)
+
+
+class Modulation(unittest.TestCase):
+    def test_raised_cosine_then_sine(self):
+        print("ref modulation: a 5 MHz sine raised over its first period")
+        shift = loop.modulation(160)
+        self.assertEqual(len(shift), 160)
+        self.assertEqual(shift[0], 0.0)
+        self.assertAlmostEqual(shift[10] * 1e12, 20 * 0.5 * (1 - math.cos(math.pi / 4)), places=9)
+        self.assertAlmostEqual(shift[50] * 1e12, 20.0, places=9)
+        self.assertAlmostEqual(shift[70] * 1e12, -20.0, places=9)
+        self.assertAlmostEqual(shift[130] * 1e12, 20.0, places=9)
+        self.assertLess(abs(shift[40]), 1e-20)
+
+
+class ScheduledPhases(unittest.TestCase):
+    def setUp(self):
+        self.schedule = 12e-9 + 5e-9 * np.arange(20)
+        self.shift = 1e-12 * np.sin(np.arange(20))
+
+    def test_each_edge_against_its_slot(self):
+        print("edges against their schedule")
+        edges = np.concatenate(([2e-9, 7e-9], self.schedule + self.shift, [120e-9]))
+        np.testing.assert_allclose(loop.scheduled_phases(edges, self.schedule), self.shift, atol=1e-18)
+        np.testing.assert_allclose(loop.scheduled_phases(self.schedule + 2e-9, self.schedule), 2e-9, rtol=1e-9)
+
+    def test_missing_extra_or_garbled_edges_fail(self):
+        edges = self.schedule + self.shift
+        broken = [np.delete(edges, 5), np.sort(np.append(edges, edges[5] + 1e-9)), edges[:-1],
+                  np.where(np.arange(20) == 3, np.nan, edges), edges[::-1], []]
+        for case in broken:
+            with self.assertRaises(MeasureError):
+                loop.scheduled_phases(case, self.schedule)
+        with self.assertRaises(MeasureError):
+            loop.scheduled_phases(edges[:1], self.schedule[:1])
+
+
+class Transfer(unittest.TestCase):
+    def setUp(self):
+        self.index = np.arange(160)
+        self.schedule = 11.7e-9 + 5e-9 * self.index
+        self.fit = slice(80, None)
+        # ref's delay through its source resistor
+        self.ref = 30e-12 + loop.modulation(160)
+        self.random = np.random.default_rng(7)
+
+    def fb(self, gain_db, phase_deg, noise=0.1e-12):
+        """fb's phase for a transfer of gain_db and phase_deg, on an offset, a slope and some scatter."""
+        weight = np.where(self.index < 40, 0.5 * (1 - np.cos(np.pi * self.index / 40)), 1.0)
+        angle = 2 * np.pi * 5e6 * 5e-9 * self.index + math.radians(phase_deg)
+        return (10 ** (gain_db / 20) * 20e-12 * weight * np.sin(angle) + 4e-12 + 0.03e-12 * self.index
+                + noise * self.random.normal(size=len(self.index)))
+
+    def measured(self, ref, fb):
+        return loop.transfer(self.schedule[self.fit], ref[self.fit], fb[self.fit])
+
+    def test_known_transfer(self):
+        print("transfer of -3 dB and -40 degrees from fitted edges")
+        gain, phase, stderr = self.measured(self.ref, self.fb(-3.0, -40.0))
+        self.assertAlmostEqual(gain, -3.0, delta=0.05)
+        self.assertAlmostEqual(phase, -40.0, delta=2.0)
+        # 0.1 ps of scatter on a 14.2 ps sine over 80 edges
+        expected = 20 / math.log(10) * 0.1 / 14.16 * math.sqrt(2 / 80)
+        self.assertGreater(stderr, expected / 1.5)
+        self.assertLess(stderr, expected * 1.5)
+
+    def test_from_edge_times(self):
+        print("transfer from edge times against the schedule")
+        ref_edges = self.schedule + self.ref
+        fb_edges = self.schedule + self.fb(-1.5, -25.0)
+        ref = loop.scheduled_phases(ref_edges, self.schedule)
+        fb = loop.scheduled_phases(fb_edges, self.schedule)
+        gain, phase, _ = self.measured(ref, fb)
+        self.assertAlmostEqual(gain, -1.5, delta=0.05)
+        self.assertAlmostEqual(phase, -25.0, delta=2.0)
+
+    def test_sign_and_lag_show(self):
+        print("a swapped sign or another lag reads as such")
+        gain, phase, _ = self.measured(self.ref, -self.fb(-3.0, -40.0))
+        self.assertAlmostEqual(gain, -3.0, delta=0.05)
+        self.assertAlmostEqual(phase, 140.0, delta=2.0)
+        _, phase, _ = self.measured(-self.ref, self.fb(-3.0, -40.0))
+        self.assertAlmostEqual(phase, 140.0, delta=2.0)
+        _, phase, _ = self.measured(self.ref, self.fb(-3.0, -80.0))
+        self.assertAlmostEqual(phase, -80.0, delta=2.0)
+        _, phase, _ = self.measured(self.ref, self.fb(-3.0, 40.0))
+        self.assertAlmostEqual(phase, 40.0, delta=2.0)
+        gain, _, _ = self.measured(self.ref, self.fb(-9.02, -40.0))
+        self.assertAlmostEqual(gain, -9.02, delta=0.05)
+
+    def test_scatter_beyond_the_limit_fails(self):
+        with self.assertRaises(MeasureError):
+            self.measured(self.ref, self.fb(-3.0, -40.0, noise=3e-12))
+
+    def test_garbled_fails(self):
+        fb = self.fb(-3.0, -40.0)
+        broken = fb.copy()
+        broken[100] = np.nan
+        cases = [(self.schedule[self.fit], self.ref[self.fit], broken[self.fit]),
+                 (self.schedule[80:87], self.ref[80:87], fb[80:87]),
+                 (self.schedule[self.fit], self.ref[self.fit], fb[81:]),
+                 (self.schedule[81:], self.ref[self.fit], fb[self.fit]),
+                 (self.schedule[self.fit], np.full(80, 30e-12), fb[self.fit]),
+                 (self.schedule[self.fit][::-1], self.ref[self.fit], fb[self.fit])]
+        for times, ref, fb_phases in cases:
+            with self.assertRaises(MeasureError):
+                loop.transfer(times, ref, fb_phases)
+
+
+class WorseTransfer(unittest.TestCase):
+    def test_higher_in_both_orders(self):
+        print("the higher transfer of N = 25 and 26")
+        self.assertEqual(loop.worse_transfer({25: -2.5, 26: -3.1}), -2.5)
+        self.assertEqual(loop.worse_transfer({25: -3.1, 26: -2.5}), -2.5)
+        self.assertEqual(loop.worse_transfer({26: -2.9, 25: -3.4}), -2.9)
+
+    def test_missing_or_garbled_fails(self):
+        for gains in ({25: -2.5}, {}, {25: -2.5, 26: math.nan}, {25: -2.5, 26: -3.0, 27: -1.0}):
+            with self.assertRaises(MeasureError):
+                loop.worse_transfer(gains)
+
+
+class TransferDeck(unittest.TestCase):
+    def setUp(self):
+        self.params = model.load_params(ROOT / "tests" / "cases" / "params_slow.json", "plant")
+
+    def test_oscillator_at_the_lock_point(self):
+        print("behavioural oscillator at the parameter set's lock point")
+        oscillator = loop.transfer_oscillator(self.params, 26, 13, 1.08, 0.61)
+        vint = model.lock_vint(self.params, 13, 26)
+        self.assertEqual(oscillator["ratio"], 26)
+        self.assertAlmostEqual(oscillator["f0"] / 5.2e9, 1, places=12)
+        self.assertEqual(oscillator["vi0"], vint)
+        self.assertEqual(oscillator["ki1"], model.kvi(self.params, 13, vint))
+        self.assertEqual(oscillator["kp1"], model.kvp(self.params, 13))
+        self.assertEqual((oscillator["ki2"], oscillator["kp2"], oscillator["vp0"], oscillator["high"]),
+                         (0.0, 0.0, 0.61, 1.08))
+        with self.assertRaises(model.ModelError):
+            loop.transfer_oscillator(self.params, 26, 0, 1.08, 0.61)
+
+    def test_icp_code_in_the_deck(self):
+        print("icp code of the settling run's deck")
+        with tempfile.NamedTemporaryFile("w", suffix=".sp") as header, \
+                mock.patch.dict(os.environ, {"SIGNOFF_HEADER": header.name, "SIGNOFF_NETLIST": header.name}):
+            oscillator = loop.transfer_oscillator(self.params, 26, 13, 1.08, 0.61)
+            nominal, release, _ = loop.timing()
+            codes = {7: [1.08, 1.08, 1.08, 0.0], 5: [1.08, 0.0, 1.08, 0.0], 12: [0.0, 0.0, 1.08, 1.08]}
+            for icp, levels in codes.items():
+                deck = loop.settle_deck(1.08, 0.6, 0.61, nominal, release, 10e-9, oscillator, icp=icp)
+                for bit, level in enumerate(levels):
+                    self.assertIn(f"Vicp{bit} icp{bit} 0 {level}\n", deck)
+            default = loop.settle_deck(1.08, 0.6, 0.61, nominal, release, 10e-9, oscillator)
+            self.assertEqual(default, loop.settle_deck(1.08, 0.6, 0.61, nominal, release, 10e-9, oscillator,
+                                                       icp=7))
 
 
 if __name__ == "__main__":

@@ -65,13 +65,14 @@ TAU_SPREAD = 0.05
 SIGN_CYCLES = 3
 
 # transfer runs
-# The modulation's period is 40 reference cycles. It rises over the first period, the loop settles over
-# the second, and the fit takes the next two.
+# The modulation's period is 40 reference cycles. It rises over the first period, the loop settles for
+# half a period, and the fit takes the next whole one. At slow, fits over other windows of a 160-cycle
+# run, 40 to 120 cycles long, moved the transfer by at most 0.1 dB.
 TRANSFER_FREQUENCY = 5e6
 TRANSFER_AMPLITUDE = 20e-12
 TRANSFER_RAMP = 40
-TRANSFER_SETTLE = 40
-TRANSFER_FIT = 80
+TRANSFER_SETTLE = 20
+TRANSFER_FIT = 40
 TRANSFER_CYCLES = TRANSFER_RAMP + TRANSFER_SETTLE + TRANSFER_FIT
 TRANSFER_STDERR_DB = 0.2
 

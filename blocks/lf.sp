@@ -12,7 +12,7 @@ XRp vprop vcm vss rppd w=1u l=72.7u b=0 $ 18.8 kohm at tt, 72.7 squares of 258 o
 * with this capacitor, and the ripple pole is near 24 MHz at tt.
 XCp vprop vcm cap_cmim w=8.85u l=8.85u
 
-* integral capacitor, 25 plates of 2.0 pF
+* integral capacitor, 21 plates of 2.0 pF
 XCi1 vint vss cap_cmim w=36.5u l=36.5u
 XCi2 vint vss cap_cmim w=36.5u l=36.5u
 XCi3 vint vss cap_cmim w=36.5u l=36.5u
@@ -34,8 +34,4 @@ XCi18 vint vss cap_cmim w=36.5u l=36.5u
 XCi19 vint vss cap_cmim w=36.5u l=36.5u
 XCi20 vint vss cap_cmim w=36.5u l=36.5u
 XCi21 vint vss cap_cmim w=36.5u l=36.5u
-XCi22 vint vss cap_cmim w=36.5u l=36.5u
-XCi23 vint vss cap_cmim w=36.5u l=36.5u
-XCi24 vint vss cap_cmim w=36.5u l=36.5u
-XCi25 vint vss cap_cmim w=36.5u l=36.5u
 .ends lf

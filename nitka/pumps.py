@@ -314,7 +314,7 @@ Xw_vint vint 0 cparasitic c=20f
 
 * Set vint through a resistor, not by .ic, because the transient's operating point often failed with
 * vint forced. The idle integral pump pulls vint by up to 85 nA at ff, 125 C and 1.14 V, so at 10 kohm
-* vint sits within 0.9 mV, and the 0.5 us time constant on Ci still leaves the cycles alone.
+* vint sits within 0.9 mV, and the 0.4 us time constant on Ci still leaves the cycles alone.
 Vint_set vint_set 0 {vints[0]:.4f}
 Rint_set vint_set vint 1e4
 {RUN_OPTIONS}

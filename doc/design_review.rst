@@ -4,7 +4,7 @@ Design review
 The plan was read before any design work by reviewers who had only the specification and the plan. Each
 finding below came with a failing case worked through the plan's own numbers. The plan was then changed, and
 no limit was eased. A second reading of the plan and the specification added the cases S1 to S6, and a third
-added L1 to L5. The review of the first closed loop on transistors added T1 and T2. Each row names the test or
+added L1 to L5. The review of the first closed loop on transistors added T1 and T2, and a run of its phase transfer T3. Each row names the test or
 run that covers it, and says so where that test does not exist yet.
 
 .. list-table::
@@ -172,3 +172,9 @@ run that covers it, and says so where that test does not exist yet.
      - The two runs of the simulation plan. The slow corner's error was traced to the PFD's fb path, whose
        slower edge put it 18 ps behind ref, and the divider got a four-stage fb driver.
      - Rows lock and loop_count, loop_sign, loop_iterations (loop bench).
+   * - T3
+     - Pump gains from the first cycles after a step of the error put the model at 4.2 MHz where the
+       transistor loop ran near 5.
+     - serious
+     - Gains from held errors, Rp 18.8 kohm, Ci 42 pF.
+     - Row loop_transfer (loop bench).

@@ -207,3 +207,5 @@ schematic, and the logic's from the logic bench in Icarus.
 | The zero point measured with kit inverters driving the PFD lay 4 to 5 ps below the loop's static error | the PFD's timing depends on its input edges | ref from a 100 ohm source and fb through the divider's own output stages, as in the IP |
 | loop_tau read 16.5% and 24.1% at tt and slow | the tail's slow mode is no larger than its 0.5 to 1 ps scatter, so the fitted time constant is known only to 36% and 22% | the fit reports no time constant above a 5% standard error; not closed |
 | The pumps' local gain near lock pushed the model's bandwidth past 5 MHz at fast | near lock the drawn pumps give up to 27% more charge per ps than the plus and minus 30 ps measurement, and CPI is still creeping after 24 cycles | not kept |
+| The transistor loop's phase transfer at 5 MHz read -3.05 and -2.95 dB at slow (N = 25 and 26), a bandwidth near 5 MHz, where the model gave 4.2 MHz (loop bench at slow, schematic with the extracted pumps) | the model's pump gains came from the second cycle after a change of the phase error, where CPP delivers 0.74 and 0.83 (tt, slow) and CPI 0.67 and 0.96 of what they deliver with the error held, while the loop's bandwidth is a 40-cycle period | the gains come from the zero-point run with each error held 36 cycles, Rp went from 24.7 to 18.8 kohm, and the loop bench measures the transfer at 5 MHz at every corner (row loop_transfer) |
+| With Rp at 18.8 kohm the model put relock at slow at 1.515 us (N = 26), over its limit | the relock ends on the slow integral mode, which a lower Rp slows and which a larger Rp speeds only a little (1.48 us at 24.8 kohm) | Ci from 50 to 42 pF, which raises the integral gain |

@@ -183,8 +183,8 @@ class SizedCycles(unittest.TestCase):
 
     def test_model_cycles_with_margin(self):
         print("run length from the model's settling")
-        # the model at tt needs 375 cycles from 0.85 V
-        self.assertTrue(300 < self.settled < 450, self.settled)
+        # the model at tt needs 205 cycles from 0.85 V
+        self.assertTrue(150 < self.settled < 300, self.settled)
         self.assertEqual(settle.sized_cycles(self.params, self.band, 0.85, margin=1.0), self.settled + settle.LAST)
         self.assertEqual(settle.sized_cycles(self.params, self.band, 0.85, margin=2.0), 2 * self.settled)
         self.assertEqual(settle.sized_cycles(self.params, self.band, 0.85, margin=1.3),

@@ -676,6 +676,27 @@ def transfer_oscillator(params, n, band, vdd, vcm):
             "high": vdd}
 
 
+def started_run(deck, folder, name, vint):
+    """Run a settling deck and read its waves, once more on the default solver if vint does not start at
+    its .ic.
+
+    KLU's operating point put vint at 0.311 V in place of an .ic of 0.540 V in a transfer run at slow, with
+    no warning, where the sweep found that the default solver holds it.
+    """
+    log = spice.run_any_solver(deck, folder, name)
+    time, wave = measure.read_wrdata(Path(folder) / "settle.txt")
+    try:
+        check_start(wave["v(vint)"], vint)
+    except measure.MeasureError as error:
+        if not spice.KLU.search(deck):
+            raise
+        print(f"  {name}: {error}, so it runs again on the default solver", flush=True)
+        log = spice.run(spice.KLU.sub(r"\1", deck, count=1), folder, name)
+        time, wave = measure.read_wrdata(Path(folder) / "settle.txt")
+        check_start(wave["v(vint)"], vint)
+    return log, time, wave
+
+
 def transfer_run(folder, vdd, vcm, params, n, band, icp):
     """Open run for the fb edges, then the settling run's deck with ref's edges on them and modulated,
     and the transfer fitted to both edges' phases."""
@@ -687,8 +708,7 @@ def transfer_run(folder, vdd, vcm, params, n, band, icp):
     # find the fb edges with the pumps off
     stop = enabled + T_REF + 1.5e-9
     deck = settle_deck(vdd, vint, vcm, nominal, release, stop, oscillator, pumps=False, icp=icp)
-    open_log = spice.run_any_solver(deck, folder, "open")
-    time, wave = measure.read_wrdata(folder / "settle.txt")
+    open_log, time, wave = started_run(deck, folder, "open", vint)
     schedule = np.array(compared_edges(time, wave["v(fb)"], vdd, enabled + 1e-9, TRANSFER_CYCLES, lead=0.0))
 
     # run the closed loop with ref modulated
@@ -697,11 +717,9 @@ def transfer_run(folder, vdd, vcm, params, n, band, icp):
     print(f"transfer run at N {n}, band {band}, icp {icp}: {TRANSFER_CYCLES} reference cycles, "
           f"{TRANSFER_RAMP} raising the modulation, {TRANSFER_SETTLE} settling, {TRANSFER_FIT} fitted", flush=True)
     deck = settle_deck(vdd, vint, vcm, nominal + list(edges), release, stop, oscillator, icp=icp)
-    log = spice.run_any_solver(deck, folder, "closed")
+    log, time, wave = started_run(deck, folder, "closed", vint)
 
     # fit both edges' phases against the schedule
-    time, wave = measure.read_wrdata(folder / "settle.txt")
-    check_start(wave["v(vint)"], vint)
     ref = scheduled_phases(measure.crossings(time, wave["v(ref)"], vdd / 2), schedule)
     fb = scheduled_phases(measure.crossings(time, wave["v(fb)"], vdd / 2), schedule)
     with open(folder / "transfer.csv", "w") as table:

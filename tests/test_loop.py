@@ -526,5 +526,40 @@ class TransferDeck(unittest.TestCase):
                                                        icp=7))
 
 
+class StartedRun(unittest.TestCase):
+    DECK = "* settling\n.options method=trap klu minbreak=1e-13\n.end\n"
+
+    def wave(self, folder, vint):
+        Path(folder, "settle.txt").write_text(f" time v(vint)\n 0 {vint}\n 1e-9 {vint}\n")
+        return "log"
+
+    def test_dropped_ic_runs_again_without_klu(self):
+        print("a run that loses vint's .ic runs again on the default solver")
+        with tempfile.TemporaryDirectory() as folder:
+            decks = []
+            with mock.patch.object(loop.spice, "run_any_solver", lambda deck, f, name: self.wave(f, 0.311)), \
+                    mock.patch.object(loop.spice, "run", lambda deck, f, name: decks.append(deck) or self.wave(f, 0.540)):
+                _, _, wave = loop.started_run(self.DECK, folder, "closed", 0.540)
+            self.assertEqual(len(decks), 1)
+            self.assertNotIn("klu", decks[0])
+            self.assertAlmostEqual(wave["v(vint)"][0], 0.540)
+
+    def test_held_ic_runs_once(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with mock.patch.object(loop.spice, "run_any_solver", lambda deck, f, name: self.wave(f, 0.540)), \
+                    mock.patch.object(loop.spice, "run", side_effect=AssertionError("ran again")):
+                loop.started_run(self.DECK, folder, "closed", 0.540)
+
+    def test_dropped_on_both_solvers_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with mock.patch.object(loop.spice, "run_any_solver", lambda deck, f, name: self.wave(f, 0.311)), \
+                    mock.patch.object(loop.spice, "run", lambda deck, f, name: self.wave(f, 0.311)):
+                with self.assertRaises(MeasureError):
+                    loop.started_run(self.DECK, folder, "closed", 0.540)
+            with mock.patch.object(loop.spice, "run_any_solver", lambda deck, f, name: self.wave(f, 0.311)):
+                with self.assertRaises(MeasureError):
+                    loop.started_run(self.DECK.replace(" klu", ""), folder, "closed", 0.540)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -31,45 +31,49 @@ BIAS: constant-gm core with start-up, V/R pump reference, vcm, preset levels and
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit f53b82a (`signoff run` on
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 0650192 (`signoff run` on
 `signoff/nitka.toml` and `signoff/pumps.toml` inside it), whose circuits and layout this page describes. The
+loop bench at slow is the one exception: in that run a transfer run lost vint's start on KLU and the bench
+failed, so its figures come from `signoff sim` of the loop bench at slow on c6f1a6e, which runs such a deck
+again on the default solver. The
 corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C). The pumps are the
 one drawn block: every bench that holds them (pump, loop, model, wake and charge) simulates their extraction,
 with the other blocks as schematics. The source says what made each figure: the transistors (with the
 extracted pumps where the bench holds them), the loop model fitted to the blocks of the same corner in the
 same run, CTRL's RTL in Icarus, or the routed logic. Figures that miss their limit are marked, and stand in
-`signoff/pending` with the reason and the attempts made. `doc/datasheet.md` gives every row of the same run
-with its source, and the area of every block.
+`signoff/pending` with the reason and the attempts made. `doc/datasheet.md` still holds the CI run of
+c455e0f, from before the present loop filter and pump gains, because its generator does not yet read the
+skewed corners sf and fs that the sign-off now runs (listed in `signoff/pending`).
 
 | row | limit | tt | slow | fast | bench, source |
 |---|---|---|---|---|---|
 | band_low | ≤ 5.0 GHz | 4.647 | 4.641 | 4.633 | vco, transistors |
 | band_high | ≥ 5.2 GHz | 5.592 | 5.738 | 5.435 | vco, transistors |
 | band_overlap | ≥ 20 % | 61.4 | 50.8 | 68.8 | vco, transistors |
-| bandwidth_low, bandwidth_high | 3 to 5 MHz | 3.82 to 3.95 | 4.19 to 4.22 | 3.75 to 3.75 | model, fitted to the blocks (extracted pumps) |
-| peaking | ≤ 1.5 dB | 0.79 | 0.82 | 1.18 | model, fitted to the blocks (extracted pumps) |
+| bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.12 to 4.19 | 3.72 to 3.77 | 3.70 to 3.70 | model, fitted to the blocks (extracted pumps) |
+| peaking | ≤ 1.5 dB | 1.18 | 1.10 | 1.02 | model, fitted to the blocks (extracted pumps) |
 | vco_phase_noise | ≤ -105 dBc/Hz | -106.9 | -107.5 | -108.1 | model, estimate from kicks and .noise |
-| jitter | ≤ 1.5 ps rms | 0.90 | 1.19 | 0.66 | model, estimate from block noise (extracted pumps) |
-| relock (at 125 °C) | ≤ 1.5 µs | 0.79 | 1.47 | 0.655 | model, fitted to the blocks (extracted pumps) |
-| coldstart | ≤ 200 µs | 172.8 | 172.8 | 172.8 | model, RTL against the model |
-| static_phase_error (worst of 10 samples) | ≤ 25 ps | 25.8, missed | 39.5, missed | 18.0 | pump, transistors (extracted pumps) |
-| spur (worst of 10 samples) | ≤ -42 dBc (stretch -45) | -55.4 | -51.7 | -59.0 | pump, transistors (extracted pumps) |
+| jitter | ≤ 1.5 ps rms | 0.70 | 0.99 | 0.53 | model, estimate from block noise (extracted pumps) |
+| relock (at 125 °C) | ≤ 1.5 µs | 0.755 | 1.395 | 0.63 | model, fitted to the blocks (extracted pumps) |
+| coldstart | ≤ 200 µs | 172.8 | 170.3 | 172.8 | model, RTL against the model |
+| static_phase_error (worst of 10 samples) | ≤ 25 ps | 25.7, missed | 39.4, missed | 17.9 | pump, transistors (extracted pumps) |
+| spur (worst of 10 samples) | ≤ -42 dBc (stretch -45) | -55.3 | -51.7 | -58.9 | pump, transistors (extracted pumps) |
 | pump_offset (worst of vint 0.35, 0.6, 0.85 V) | ≤ 10 ps | 2.0 | 6.1 | 4.1 | charge, extracted pumps |
 | pumps' area (LVS) | | 166,414 µm² (318 × 523 µm) | | | signoff/pumps.toml, drawn cell |
 | divider (miscounts at 5.72 GHz) | 0 | 0 | 8, missed | 0 | div, transistors |
 | duty | ≤ 3 % | 0.09 | 0.28 | 0.37 | out, transistors |
 | edge | ≤ 60 ps | 37.4 | 56.6 | 25.4 | out, transistors |
 | bias_startup | ≤ 5 µs | 0.82 | 0.92 | 0.75 | bias, transistors |
-| lock_start | ≥ 50 ps | 59.1 | 58.3 | 57.5 | loop, settling run (extracted pumps) |
-| lock_tt (tt), lock | ≤ 25 ps | 2.4 | 7.0 | 6.3 | loop, settling run (extracted pumps) |
-| agreement | ≤ 20 % | 7.94 | 5.18 | 8.81 | loop, transistor run and model (extracted pumps) |
+| lock_start | ≥ 50 ps | 58.0 | 57.7 | 56.0 | loop, settling run (extracted pumps) |
+| lock_tt (tt), lock | ≤ 25 ps | 1.8 | 5.9 | 6.0 | loop, settling run (extracted pumps) |
+| agreement | ≤ 20 % | 9.50 | 3.20 | 6.09 | loop, transistor run and model (extracted pumps) |
 | power | ≤ 36 mW at tt | 14.6 | | | loop, transistor run (extracted pumps) |
-| wake_agreement | ≤ 20 % at tt | 9.4 | | | wake, transistors (extracted pumps) and model |
-| out_en after wake, first whole pulse at the spine | 1.5 µs | 1500.2 ns, 197.9 of 198.5 ps, 0 runts of 53 | | | wake, late run on transistors |
+| wake_agreement | ≤ 20 % at tt | 3.5 | | | wake, transistors (extracted pumps) and model |
+| out_en after wake, first whole pulse at the spine | 1.5 µs | 1500.2 ns, 198.0 of 198.6 ps, 0 runts of 53 | | | wake, late run on transistors |
 | logic_bench, logic_cases | 0 failures, ≥ 8 cases | 0 of 19 | | | logic, RTL against the model |
 | reset_unknowns, reset_checked | 0 unknown, ≥ 20 checked | 0 of 30 | | | reset, RTL |
-| setup_slow, hold_slow (ns) | ≥ 0 | 0.833, 0.176 | | | flow, routed CTRL with the flow's SPEF, 5% derate |
-| setup_fast, hold_fast (ns) | ≥ 0 | 2.915, 0.127 | | | flow, as above |
+| setup_slow, hold_slow (ns) | ≥ 0 | 0.973, 0.268 | | | flow, routed CTRL with the flow's SPEF, 5% derate |
+| setup_fast, hold_fast (ns) | ≥ 0 | 2.696, 0.111 | | | flow, as above |
 | route_violations, derate | 0, ≥ 5 % | 0, 5.0 | | | flow |
 | CTRL's area (cells) | | 48,368 µm² | | | flow |
 | drift_low (own row) | ≥ 0.35 V | 0.460 | 0.426 | 0.480 | drift, transistors |
@@ -79,37 +83,35 @@ with its source, and the area of every block.
 | reset_values (own row) | 0 | 0 | | | reset, RTL |
 | loop_count (own row) | 25 | 25 | 25 | 25 | loop, transistor run (extracted pumps) |
 | loop_sign (own row) | 1 | 1 | 1 | 1 | loop, transistor run (extracted pumps) |
-| loop_tau (own row) | ≤ 10 % | 16.5, missed | 24.1, missed | not measured | loop, settling run and model (extracted pumps) |
-| loop_iterations (own row) | ≤ 133000 | 110700 | 93723 | 122259 | loop, transistor run (extracted pumps) |
+| loop_tau (own row) | ≤ 10 % | not measured | not measured | not measured | loop, settling run and model (extracted pumps) |
+| loop_iterations (own row) | ≤ 133000 | 110841 | 93707 | 122253 | loop, transistor run (extracted pumps) |
+| loop_transfer (own row, higher of N = 25 and 26) | ≤ -3 dB at 5 MHz | -5.22 | -5.01 | -5.95 | loop, transfer runs (extracted pumps) |
 
-Two changes set these figures. The drawing first moved them: before it, the pump bench on the schematic gave
-a worst static phase error of 41.4 ps and a spur of -59.5 dBc at slow, and the charge bench 2.1 ps; on the
-extracted pumps they read 39.2 ps, -55.7 dBc and 6.1 ps. The drawn CPP delivers 0.66 to 0.75 of its held
-current per second of phase error (0.83 to 0.87 on the schematic), because its sink and source nodes still
-carry about 48 fF of wiring each, so the loop's damping fell with it: peaking at fast rose from 1.35 to
-1.85 dB and jitter at slow from 1.38 to 1.60 ps. CPP's reference then went from 25 to 44 µA and Rp from 36 to
-24.7 kohm, which brought peaking to 1.18 dB at fast and jitter to 1.19 ps at slow, raised the bandwidth by
-0.4 to 0.5 MHz, and moved the spur at slow to -51.7 dBc, since CPP's larger pulses ripple vprop more. The loop settles
-where CPI's charge a cycle is zero, 2.0, -4.1 and 5.9 ps from aligned edges at tt, slow and fast in the
-settling run, with CPP holding vprop 6 to 12 mV below vcm. The model now carries that zero point and CPP's
-current there, as the model bench measures them at the lock vint, so its step response no longer undershoots
-where the transistors' does not, and the agreement at fast went from 20.07 to 8.81%. Relock is still counted
-to within 10 ps of aligned edges, so the model's -5 ps at slow brings that row to 1.47 µs. The settling run's
-tail holds its slow time constant only to 22 to 36% at tt and slow, and at fast not at all, so loop_tau is not
-measured.
+The loop's gains are what the pumps deliver at the loop's own time scale. With the phase error held, CPP's
+charge a cycle settles within about 12 cycles and CPI's within about 35, and the model bench counts cycles 35
+and 36 at each of its two held errors: CPP delivers 179, 139 and 202 µA and CPI 454, 339 and 364 µA per second
+of phase error at tt, slow and fast. Rp (18.8 kohm at tt) and Ci (42 pF) are sized on those gains, for a
+bandwidth near 4 MHz with relock at slow inside its limit. The loop bench's transfer runs hold the transistor
+loop to the same bound: its phase transfer at 5 MHz lies 1.0 to 1.2 dB below the model's at tt and fast
+and within 0.12 dB of it at slow, so the transistor loop is never the wider of the two. The loop settles where CPI's charge a cycle is zero,
+1.6, -5.3 and 2.4 ps from aligned edges at tt, slow and fast by the model bench, with CPP holding vprop a few
+millivolts below vcm. The model carries that zero point and CPP's current there. Relock is counted to within
+10 ps of aligned edges, so the -5.3 ps at slow makes that corner the longest (1.395 µs). The settling run's
+tail holds no slow time constant that its scatter resolves to 5%, so loop_tau is not measured.
 
 Other figures of the same run:
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| band, icp and lock vint that calibration chose at N = 25 | 18, 5, 0.589 V | 19, 6, 0.540 V | 15, 5, 0.598 V | model |
-| the same at N = 26 | 11, 6, 0.609 V | 13, 7, 0.587 V | 7, 5, 0.624 V | model |
-| settling run: drift of the last 20 cycles (ps) | 0.59 | 0.12 | -0.25 | loop |
-| settling run: tail time constant, the model's (ns) | not held, 392 | not held, 362 | none, 227 | loop |
-| step halving, settling run and transistor run (ns) | 38.2, 35.2 | 45.3, 37.4 | 43.0, 38.0 | loop |
+| band, icp and lock vint that calibration chose at N = 25 | 18, 5, 0.590 V | 19, 6, 0.543 V | 15, 5, 0.603 V | model |
+| the same at N = 26 | 11, 6, 0.612 V | 13, 7, 0.593 V | 7, 5, 0.629 V | model |
+| settling run: drift of the last 20 cycles (ps) | -0.06 | 0.01 | -0.03 | loop |
+| the model's slow time constant (ns), which sizes the settling run (300 cycles at every corner) | 203 | 244 | 267 | loop |
+| step halving, settling run and transistor run (ns) | 46.3, 40.3 | 54.3, 41.9 | 54.3, 46.2 | loop |
 | Kvi, Kvp at the loop's band (MHz/V) | 177, 154 | 197, 153 | 166, 145 | loop |
-| whole deck against the oscillator alone (MHz) | +2.6 | +1.3 | +4.2 | loop |
-| CPU of the loop bench (s), settling run and transistor run inside it | 4368: 2407, 1647 | 3822: 2251, 1412 | 4505: 2266, 1734 | loop |
+| whole deck against the oscillator alone (MHz) | +2.7 | +1.3 | +4.3 | loop |
+| phase transfer at 5 MHz on transistors and in the model, N = 25 and 26 (dB) | -5.57, -5.22; -4.34, -4.14 | -5.05, -5.01; -4.97, -4.89 | -6.01, -5.95; -5.02, -4.89 | loop |
+| CPU of the loop bench (s): settling run, transistor run, transfer runs | 3325: 956, 884, 653 | 3351: 982, 579, 806 | 3640: 886, 910, 768 | loop |
 
 ### How the rows are made
 
@@ -120,11 +122,16 @@ keeps the PFD, both pumps, the filter and the bias as transistors, with a behavi
 rows read its last 10 cycles. The transistor run takes every block as transistors for 20 cycles after the
 same step. It gives the count, the sign of the correction, the power and the step response that is compared
 with the model. Its Newton iterations are the count that bounds its cost, since CPU seconds differ from
-machine to machine.
+machine to machine. Once the transistor run ends, two transfer runs follow on the settling run's deck, one at
+each N, in the band and at the icp that CTRL's cold start against the model keeps. ref's edges are moved by a
+20 ps sine at 5 MHz, raised over its first period, and after another half period the transfer from ref's phase
+to fb's is fitted over one whole period (100 reference cycles in all). Row loop_transfer holds the higher of
+the two below -3 dB, which holds the transistor loop's bandwidth under 5 MHz.
 
 The model bench (`model`) measures every block through the corner's models (bands, Kvi and Kvp, each pump's
-current per icp code and its charge per second of phase error, the phase error at which CPI's charge a
-cycle is zero at the lock vint and CPP's current there, the filter, the on-time, vint's leakage in hold,
+current per icp code, the phase error at which CPI's charge a cycle is zero at the lock vint, CPP's current
+there and each pump's charge per second of phase error, with the error held 36 cycles at each of two points so
+that both pumps settle, the filter, the on-time, vint's leakage in hold,
 start-up, the divider's release latency and the noise), then runs CTRL's RTL against the sampled loop model
 (`nitka/model.py`) for the cold start and the band and icp that calibration chooses, and computes the loop
 rows at those codes. The phase noise and jitter are estimates from simulated sensitivities and device
@@ -161,7 +168,7 @@ OUTDRV and the spine, and drops both enables together at three phases a third of
 pulse at the spine's far end that ends after the drop must be at least 90% of a half-period wide and reach 80%
 of the supply, and the spine must then settle outside 20 to 80% of it.
 
-The three plots below come from the tt runs of the CI run of f53b82a (`make plots`): the vco bench's tuning
+The three plots below come from the tt runs of the CI run of 0650192 (`make plots`): the vco bench's tuning
 curves, the loop bench's settling and transistor runs, and the model bench's phase noise by source.
 
 ![Tuning curves at tt](doc/tuning.png)
@@ -186,11 +193,11 @@ the attempts made, and `.ci/run` prints that list at its end. As they stand:
 |---|---|
 | divider | 8 of 16 ratios miscount at 5.72 GHz at slow; four designs reached 3.2 to 5.6 GHz there, and a fifth, with cell 1's modulus registered, miscounted more; the specification fixes the chain of four 2/3 cells with a TSPC first cell |
 | static_phase_error | 25.8 ps at tt and 39.5 ps at slow, from the kit flip-flops' mismatch and the pumps' own; phase flops of the project's own met 25 ps in every sample that ran but lowered CPP's charge gain and found no operating point in some samples |
-| loop_tau | the settling run's tail holds its slow time constant only to 22 to 36% (one standard error of the fit) at tt and slow, and at fast its slow mode is no larger than its scatter, so the row is not measured at any corner |
+| loop_tau | the settling run's tail holds no slow time constant that its scatter resolves to 5% (one standard error of the fit), so the row is not measured at any corner |
 | wake offset | the wake agreement is met, but the oscillator woken from standby runs 8.3 MHz above the lock point that the open run trims vint to |
 | drift_high | at slow the band chosen at 27 °C for 5.2 GHz needs vint above the window at -40 and 125 °C; of three attempts, a higher vvar with a steeper temperature term met the row at every corner but stopped the model bench's start-up run at fast, and is not merged |
 | crossings, sweeps | at the crossings the divider misses at slow_cold and slow_bcs and the static error at slow_cold, slow_bcs and fast_hot (`doc/crossings.md`); the pump sweep's 100 samples at slow put 35 over 25 ps (`doc/sweeps.md`) |
-| CI time | the whole CI took 99 minutes on 8 cores and 420 CPU-minutes, against the 30 minutes and 200 CPU-minutes aimed at, mostly the loop bench's settling runs, the wake run and the extracted pumps |
+| CI time | the whole CI took 79 minutes on 8 cores and 406 CPU-minutes in the run of 0650192, against the 30 minutes and 200 CPU-minutes aimed at; the loop bench takes 53 to 61 CPU-minutes a corner, the model bench with its 125 °C run about 20, the wake bench 47 and the pump bench 10 |
 
 ## Sign-off
 
@@ -216,14 +223,15 @@ make loop
 machine has none), then runs `make test`. Make builds a Python environment under `build/venv` from
 `requirements.txt` the first time it needs one. `make test` runs the unit tests, lints and synthesises CTRL,
 runs `signoff run` on every configuration in `signoff/`, and prints the minutes of each bench, and
-`.ci/run` then prints the open items. The run of c455e0f took 5925 s (99 minutes) on 8 cores and 420
-CPU-minutes, with the longer sweeps running beside it for most of that time; it ended SIGNOFF OPEN for
-`nitka` (36 of 41 rows met, every other one in `signoff/pending`) and SIGNOFF PASS for `pumps`. Other
+`.ci/run` then prints the open items. The run of 0650192 took 4722 s (79 minutes) on 8
+cores and 406 CPU-minutes. It ended SIGNOFF PASS for `pumps` and SIGNOFF FAIL for `nitka`, whose loop bench
+at slow failed on the transfer run's lost start described above; every other row that failed is in
+`signoff/pending`. Other
 targets:
 
 | target | what it does |
 |---|---|
-| `make loop` | the loop bench at `CORNER` (default tt): settling run and transistor run |
+| `make loop` | the loop bench at `CORNER` (default tt): settling run, transistor run and transfer runs |
 | `make model`, `make pump` | the model bench or the pump bench at `CORNER` |
 | `make vco`, `make div`, `make out`, `make stop`, `make bias`, `make drift` | one block bench at `CORNER` |
 | `make logic`, `make reset` | the logic bench and the reset test, in Icarus |

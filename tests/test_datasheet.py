@@ -1,5 +1,6 @@
 """Datasheet tables against known answers"""
 
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -54,6 +55,20 @@ class Values(unittest.TestCase):
         logic = {"name": "logic_bench", "figure": "logic.failures", "max": 0, "corners": ["tt"]}
         lines = datasheet.row_table([logic], self.values)
         self.assertIn("| logic_bench | ≤ 0 | 0 |  |  | logic | RTL in Icarus, against the model |", lines)
+
+    def test_skewed_corners_take_their_own_columns(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "values.csv"
+            path.write_text("row,where,value,unit,netlist\nduty,tt,0.5,%,schematic\nduty,sf,1.6,%,schematic\n"
+                            "duty,fs,0.2,%,schematic\n")
+            values = datasheet.read_values(path)
+        duty = {"name": "duty", "figure": "out.duty_error_pct", "max": 3, "unit": "%"}
+        lines = datasheet.row_table([duty], values, corners=("tt", "slow", "fast", "sf", "fs"))
+        self.assertEqual(lines[0], "| row | limit | tt | slow | fast | sf | fs | bench | source |")
+        self.assertEqual(lines[1], "|---|---|---|---|---|---|---|---|---|")
+        self.assertIn("| duty | ≤ 3 % | 0.5 | no value | no value | 1.6 | 0.2 | out | schematic |", lines)
+        self.assertEqual(datasheet.corners_of(datasheet.read_toml(datasheet.ROOT / "signoff" / "nitka.toml")),
+                         ("tt", "slow", "fast", "sf", "fs"))
 
     def test_missing_garbled_or_cornerless_values_fail(self):
         for name in ("absent.csv", "garbled.csv", "no_corner.csv"):

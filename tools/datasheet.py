@@ -13,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "slow", "fast")
+KNOWN_CORNERS = CORNERS + ("sf", "fs")
 CONFIGS = ("nitka", "pumps")
 FIELDS = ["row", "where", "value", "unit", "netlist"]
 
@@ -76,6 +77,12 @@ def rows_of(data):
     return included.get("spec", []) + data.get("spec", [])
 
 
+def corners_of(data):
+    """The corners of a configuration's included limits, in file order."""
+    included = read_toml(ROOT / data["include"]) if "include" in data else {}
+    return tuple(corner["name"] for corner in included.get("corner", [])) or CORNERS
+
+
 def extracted_benches(data):
     """The benches of a configuration that simulate a drawn cell's extraction, which signoff's values.csv
     marks as the schematic, since the rest of their deck is."""
@@ -99,7 +106,7 @@ def read_values(path):
             raise DatasheetError(f"{path}:{number}: {len(fields)} fields")
         row, where, value, _, netlist = fields
         corner = re.match(r"[a-z]+", where)
-        if not corner or corner[0] not in CORNERS:
+        if not corner or corner[0] not in KNOWN_CORNERS:
             raise DatasheetError(f"{path}:{number}: no corner in '{where}'")
         try:
             number_value = float(value)
@@ -151,15 +158,15 @@ def source(bench, netlists, extracted=False):
     return where
 
 
-def row_table(specs, values, extracted=()):
-    lines = ["| row | limit | tt | slow | fast | bench | source |", "|---|---|---|---|---|---|---|"]
+def row_table(specs, values, extracted=(), corners=CORNERS):
+    lines = [f"| row | limit | {' | '.join(corners)} | bench | source |", "|---" * (len(corners) + 4) + "|"]
     for spec in specs:
         bench = spec["figure"].split(".")[0]
         cells, netlists = [], set()
-        for corner in CORNERS:
+        for corner in corners:
             found = values.get((spec["name"], corner))
             if not found:
-                cells.append("" if corner not in spec.get("corners", CORNERS) else "no value")
+                cells.append("" if corner not in spec.get("corners", corners) else "no value")
                 continue
             netlists |= {netlist for _, netlist in found}
             value = worst(spec, found)
@@ -270,7 +277,8 @@ def main(argv=None):
 
     text = [HEAD, "## Rows", "",
             f"Every figure comes from the {args.run} (`signoff run` on each configuration). The corners are tt "
-            "(1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C). A row with mismatch "
+            "(1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C), fast (ff, 1.26 V, -40 °C), and for the block benches the "
+            "skewed sf (1.14 V, 125 °C) and fs (1.26 V, -40 °C). A row with mismatch "
             "samples gives the worst sample. The source names what made the figure: the schematic, the "
             "schematic with the extracted pumps, the model fitted to the blocks of the same corner in the "
             "same run, CTRL's RTL, or the routed logic. 'no value' marks a corner for which the run's values.csv holds "
@@ -279,7 +287,7 @@ def main(argv=None):
         print(f"reading {config}")
         values = read_values(Path(args.signoff) / config / "spec" / "values.csv")
         data = read_toml(ROOT / "signoff" / f"{config}.toml")
-        text += [f"### {config}", ""] + row_table(rows_of(data), values, extracted_benches(data)) + [""]
+        text += [f"### {config}", ""] + row_table(rows_of(data), values, extracted_benches(data), corners_of(data)) + [""]
 
     from benches import flow
 

@@ -41,9 +41,9 @@ one drawn block: every bench that holds them (pump, loop, model, wake and charge
 with the other blocks as schematics. The source says what made each figure: the transistors (with the
 extracted pumps where the bench holds them), the loop model fitted to the blocks of the same corner in the
 same run, CTRL's RTL in Icarus, or the routed logic. Figures that miss their limit are marked, and stand in
-`signoff/pending` with the reason and the attempts made. `doc/datasheet.md` still holds the CI run of
-c455e0f, from before the present loop filter and pump gains, because its generator does not yet read the
-skewed corners sf and fs that the sign-off now runs (listed in `signoff/pending`).
+`signoff/pending` with the reason and the attempts made. `doc/datasheet.md` gives every row of the same run
+with its source, and the area of every block. Its loop rows hold no value, because signoff's values.csv
+leaves out a bench's figures at every corner once the bench fails at one, so this table gives them.
 
 | row | limit | tt | slow | fast | bench, source |
 |---|---|---|---|---|---|

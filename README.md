@@ -35,15 +35,16 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 06
 `signoff/nitka.toml` and `signoff/pumps.toml` inside it), whose circuits and layout this page describes. The
 loop bench at slow is the one exception: in that run a transfer run lost vint's start on KLU and the bench
 failed, so its figures come from `signoff sim` of the loop bench at slow on c6f1a6e, which runs such a deck
-again on the default solver. The
-corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C). The pumps are the
-one drawn block: every bench that holds them (pump, loop, model, wake and charge) simulates their extraction,
-with the other blocks as schematics. The source says what made each figure: the transistors (with the
-extracted pumps where the bench holds them), the loop model fitted to the blocks of the same corner in the
-same run, CTRL's RTL in Icarus, or the routed logic. Figures that miss their limit are marked, and stand in
-`signoff/pending` with the reason and the attempts made. `doc/datasheet.md` gives every row of the same run
-with its source, and the area of every block. Its loop rows hold no value, because signoff's values.csv
-leaves out a bench's figures at every corner once the bench fails at one, so this table gives them.
+again on the default solver. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26
+V, -40 °C). The pumps are the one drawn block: every bench that holds them (pump, loop, model, wake and
+charge) simulates their extraction, with the other blocks as schematics. The source says what made each
+figure: the transistors (with the extracted pumps where the bench holds them), the loop model fitted to the
+blocks of the same corner in the same run, CTRL's RTL in Icarus, or the routed logic. Figures that miss their
+limit are marked, and stand in `signoff/pending` with the reason and the attempts made. `doc/datasheet.md`
+gives every row of the same run with its source, and the area of every block. Its loop rows hold no value,
+because signoff's values.csv leaves out a bench's figures at every corner once the bench fails at one, so this
+table gives them.
+
 
 | row | limit | tt | slow | fast | bench, source |
 |---|---|---|---|---|---|
@@ -92,12 +93,14 @@ charge a cycle settles within about 12 cycles and CPI's within about 35, and the
 and 36 at each of its two held errors: CPP delivers 179, 139 and 202 µA and CPI 454, 339 and 364 µA per second
 of phase error at tt, slow and fast. Rp (18.8 kohm at tt) and Ci (42 pF) are sized on those gains, for a
 bandwidth near 4 MHz with relock at slow inside its limit. The loop bench's transfer runs hold the transistor
-loop to the same bound: its phase transfer at 5 MHz lies 1.0 to 1.2 dB below the model's at tt and fast
-and within 0.12 dB of it at slow, so the transistor loop is never the wider of the two. The loop settles where CPI's charge a cycle is zero,
-1.6, -5.3 and 2.4 ps from aligned edges at tt, slow and fast by the model bench, with CPP holding vprop a few
-millivolts below vcm. The model carries that zero point and CPP's current there. Relock is counted to within
-10 ps of aligned edges, so the -5.3 ps at slow makes that corner the longest (1.395 µs). The settling run's
-tail holds no slow time constant that its scatter resolves to 5%, so loop_tau is not measured.
+loop to the same bound: its phase transfer at 5 MHz lies 1.0 to 1.2 dB below the model's at tt and fast and
+within 0.12 dB of it at slow, so the transistor loop is never the wider of the two. The loop settles where
+CPI's charge a cycle is zero, 1.6, -5.3 and 2.4 ps from aligned edges at tt, slow and fast by the model bench,
+with CPP holding vprop a few millivolts below vcm. The model carries that zero point and CPP's current there.
+Relock is counted to within 10 ps of aligned edges, so the -5.3 ps at slow makes that corner the longest
+(1.395 µs). The settling run's tail holds no slow time constant that its scatter resolves to 5%, so loop_tau
+is not measured.
+
 
 Other figures of the same run:
 
@@ -131,11 +134,12 @@ the two below -3 dB, which holds the transistor loop's bandwidth under 5 MHz.
 The model bench (`model`) measures every block through the corner's models (bands, Kvi and Kvp, each pump's
 current per icp code, the phase error at which CPI's charge a cycle is zero at the lock vint, CPP's current
 there and each pump's charge per second of phase error, with the error held 36 cycles at each of two points so
-that both pumps settle, the filter, the on-time, vint's leakage in hold,
-start-up, the divider's release latency and the noise), then runs CTRL's RTL against the sampled loop model
-(`nitka/model.py`) for the cold start and the band and icp that calibration chooses, and computes the loop
-rows at those codes. The phase noise and jitter are estimates from simulated sensitivities and device
-noise, not transient noise runs. The relock row reruns the bench at 125 °C at each corner.
+that both pumps settle, the filter, the on-time, vint's leakage in hold, start-up, the divider's release
+latency and the noise), then runs CTRL's RTL against the sampled loop model (`nitka/model.py`) for the cold
+start and the band and icp that calibration chooses, and computes the loop rows at those codes. The phase
+noise and jitter are estimates from simulated sensitivities and device noise, not transient noise runs. The
+relock row reruns the bench at 125 °C at each corner.
+
 
 The pump bench (`pump`) runs the PFD, both pumps, the filter and the bias with 10 fixed-seed mismatch samples
 a corner. The charge bench (`charge`, in `signoff/pumps.toml`) takes the drawn pumps alone: it measures the
@@ -222,12 +226,11 @@ make loop
 `.ci/run` installs the system packages it uses with apt (Icarus Verilog, Verilator and Yosys only where the
 machine has none), then runs `make test`. Make builds a Python environment under `build/venv` from
 `requirements.txt` the first time it needs one. `make test` runs the unit tests, lints and synthesises CTRL,
-runs `signoff run` on every configuration in `signoff/`, and prints the minutes of each bench, and
-`.ci/run` then prints the open items. The run of 0650192 took 4722 s (79 minutes) on 8
-cores and 406 CPU-minutes. It ended SIGNOFF PASS for `pumps` and SIGNOFF FAIL for `nitka`, whose loop bench
-at slow failed on the transfer run's lost start described above; every other row that failed is in
-`signoff/pending`. Other
-targets:
+runs `signoff run` on every configuration in `signoff/`, and prints the minutes of each bench, and `.ci/run`
+then prints the open items. The run of 0650192 took 4722 s (79 minutes) on 8 cores and 406 CPU-minutes. It
+ended SIGNOFF PASS for `pumps` and SIGNOFF FAIL for `nitka`, whose loop bench at slow failed on the transfer
+run's lost start described above; every other row that failed is in `signoff/pending`. Other targets:
+
 
 | target | what it does |
 |---|---|

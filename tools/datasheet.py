@@ -71,16 +71,19 @@ def read_toml(path):
         raise DatasheetError(f"{path}: {error}") from error
 
 
+def included_limits(data):
+    """The limits file that a configuration includes, or nothing."""
+    return read_toml(ROOT / data["include"]) if "include" in data else {}
+
+
 def rows_of(data):
     """Every [[spec]] row of a configuration and its included limits, in file order, limits first."""
-    included = read_toml(ROOT / data["include"]) if "include" in data else {}
-    return included.get("spec", []) + data.get("spec", [])
+    return included_limits(data).get("spec", []) + data.get("spec", [])
 
 
 def corners_of(data):
     """The corners of a configuration's included limits, in file order."""
-    included = read_toml(ROOT / data["include"]) if "include" in data else {}
-    return tuple(corner["name"] for corner in included.get("corner", [])) or CORNERS
+    return tuple(corner["name"] for corner in included_limits(data).get("corner", [])) or CORNERS
 
 
 def extracted_benches(data):
